@@ -1,0 +1,51 @@
+# Gatsen build and test
+
+CELLS := gatsen_ref gatsen_sense gatsen_opamp gatsen_trim gatsen_tmux gatsen_ls
+CONFIGS := $(wildcard signoff/*.toml)
+LIMITS := $(wildcard signoff/*.limits.toml)
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+NETLISTS := $(CELLS:%=build/spice/%.spice)
+
+.PHONY: all netlists venv test pytest signoff line ratios clean
+
+all: netlists
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+netlists: $(NETLISTS)
+
+# Netlist each leaf; xschem needs its user folder, which CI's empty HOME lacks
+build/spice/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
+	@mkdir -p build/spice "$(HOME)/.xschem"
+	$(XSCHEM) -o build/spice $< > build/spice/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/spice/$*.log)"; exit 1; }
+
+# Regenerate the trim network and its ratio table
+ratios:
+	python3 xschem/gen_trim.py
+	python3 xschem/gen_trim.py --csv gatsen/ratios.csv
+
+pytest: venv
+	$(PYTHON) -m pytest -v tests
+
+signoff: netlists venv
+	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+test: pytest signoff
+
+line: netlists venv
+	signoff sim signoff/gatsen.toml trim --corner tt
+	$(PYTHON) benches/plot_line.py build/signoff/gatsen.sim.trim/spec/trim/tt/line.csv doc/plots/line.png
+
+clean:
+	rm -rf build

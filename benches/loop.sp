@@ -1,0 +1,72 @@
+Gatsen loop bench
+.include harness.spi
+.include ../spice/gatsen_core.spice
+.include ../spice/gatsen_analog.spice
+
+* Supplies
+Vsupply supply 0 {vdd}
+Rsupply supply vdd 0.5
+Vlogic logic 0 {vddd}
+Rlogic logic vddd 10
+
+* Tester source on ATEST for the follower
+Vtest test 0 1.0
+Rtest test atest 10k
+
+* The sensor with both loops open at probes: voltage in series, current into the load side
+XA vdd 0 vddd gain5 gain4 gain3 gain2 gain1 gain0 ofs5 ofs4 ofs3 ofs2 ofs1 ofs0 tm1 tm0 atest out outa vp vpd
++ gatsen_loops
+Vgain out outa dc 0 ac 0
+Igain 0 out dc 0 ac 0
+Vcell vp vpd dc 0 ac 0
+Icell 0 vp dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+foreach temperature -40 27 125
+  option temp=$temperature
+
+* Gain loop at both extreme gain codes, then as a follower
+  foreach case 31 -32 11
+    if $case = 11
+      alterparam gain_code=0
+      alterparam tm_code=3
+    else
+      alterparam gain_code=$case
+      alterparam tm_code=0
+    end
+    reset
+    op
+    wrdata loop_op_gain_{$case}_{$temperature}.txt v(out) v(vp) v(xa.xref.e2) v(xa.xref.f)
+    alter @vgain[acmag]=1
+    alter @igain[acmag]=0
+    ac dec 20 1 1g
+    wrdata loop_v_gain_{$case}_{$temperature}.txt v(outa) v(out)
+    alter @vgain[acmag]=0
+    alter @igain[acmag]=1
+    ac dec 20 1 1g
+    wrdata loop_i_gain_{$case}_{$temperature}.txt i(vgain)
+    alter @igain[acmag]=0
+  end
+
+* Cell loop at code 0
+  alterparam gain_code=0
+  alterparam tm_code=0
+  reset
+  op
+  wrdata loop_op_cell_{$temperature}.txt v(out) v(vp) v(xa.xref.e2) v(xa.xref.f)
+  alter @vcell[acmag]=1
+  alter @icell[acmag]=0
+  ac dec 20 1 1g
+  wrdata loop_v_cell_{$temperature}.txt v(vpd) v(vp)
+  alter @vcell[acmag]=0
+  alter @icell[acmag]=1
+  ac dec 20 1 1g
+  wrdata loop_i_cell_{$temperature}.txt i(vcell)
+  alter @icell[acmag]=0
+end
+.endc
+.end

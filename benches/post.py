@@ -1,0 +1,121 @@
+"""Bench figures from the tables a deck wrote"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from gatsen import measure  # noqa: E402
+
+# Collector and emitter nodes of every npn13G2 group, as the supply and start-up decks save them
+NPN_GROUPS = {
+    "sense Q1": ("v(xa.xloops.xcore.xsense.c1)", "v(xa.xloops.vs)"),
+    "sense Q2": ("v(xa.xloops.xcore.xsense.c2)", "v(xa.xloops.vs)"),
+    "sense bias": ("v(xa.xloops.xcore.xsense.nb)", "v(xa.xloops.vs)"),
+    "reference Q1": ("v(xa.xloops.xref.e1)", None),
+    "reference Q8": ("v(xa.xloops.xref.f)", None),
+}
+FOLDER = Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def table(name):
+    path = FOLDER / name
+    if not path.is_file():
+        raise measure.MeasureError(f"{name} was not written, so its run did not finish")
+    return measure.read_table(path)
+
+
+def windows(data, vdd, prefix="xa.xloops.", vp="v(xa.vp)"):
+    """Refuse a dead cell, reference or output in every row of a table."""
+    for index in range(len(data["v(out)"])):
+        measure.check_window("VP", data[vp][index], 1.0, vdd - 0.1)
+        reference = data[f"v({prefix}xref.e2)"][index] - data[f"v({prefix}xref.f)"][index]
+        measure.check_window("reference resistor voltage", reference, 0.030, 0.090)
+        measure.check_window("OUT", data["v(out)"][index], 0.3, vdd - 0.3)
+
+
+def largest_vce(data):
+    worst = -math.inf
+    for collector, emitter in NPN_GROUPS.values():
+        vce = data[collector] - (data[emitter] if emitter else 0.0)
+        worst = max(worst, float(max(vce)))
+    return worst
+
+
+def supply():
+    for pair in range(5):
+        low, high = table(f"supply_{pair}_3.0.txt"), table(f"supply_{pair}_3.6.txt")
+        windows(low, 3.0)
+        windows(high, 3.6)
+        change, index = measure.largest_change(low["v(out)"], high["v(out)"])
+        print(f"code pair {pair}: largest shift at {low['temp-sweep'][index]:g} C")
+        print(f"shift_mv = {change * 1e3:.5f}")
+        print(f"vce_max_v = {max(largest_vce(low), largest_vce(high)):.4f}")
+
+
+def noise():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    for code in (0, 31, -32):
+        windows(table(f"noise_op_{code}.txt"), vdd)
+        total = table(f"noise_total_{code}.txt")["onoise_total"][0]
+        print(f"gain code {code}:")
+        print(f"out_rms_mv = {total * 1e3:.5f}")
+
+
+def loop():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    for temperature in (-40, 27, 125):
+        for case in (31, -32, 11):
+            windows(table(f"loop_op_gain_{case}_{temperature}.txt"), vdd, "xa.", "v(vp)")
+            voltage, current = table(f"loop_v_gain_{case}_{temperature}.txt"), table(f"loop_i_gain_{case}_{temperature}.txt")
+            gain = measure.loop_gain(voltage["v(outa)"], voltage["v(out)"], current["i(vgain)"],
+                                     [1.0] * len(current["i(vgain)"]))
+            margin, crossing = measure.phase_margin(voltage["frequency"].real, gain)
+            label = "follower" if case == 11 else f"gain code {case}"
+            print(f"{label} at {temperature} C: crossover {crossing / 1e3:.1f} kHz")
+            print(f"pm_deg = {margin:.3f}")
+        windows(table(f"loop_op_cell_{temperature}.txt"), vdd, "xa.", "v(vp)")
+        voltage, current = table(f"loop_v_cell_{temperature}.txt"), table(f"loop_i_cell_{temperature}.txt")
+        gain = measure.loop_gain(voltage["v(vpd)"], voltage["v(vp)"], current["i(vcell)"],
+                                 [1.0] * len(current["i(vcell)"]))
+        margin, crossing = measure.phase_margin(voltage["frequency"].real, gain)
+        print(f"cell loop at {temperature} C: crossover {crossing / 1e3:.1f} kHz")
+        print(f"cell_pm_deg = {margin:.3f}")
+
+
+def psrr():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    for temperature in (-40, 27, 125):
+        for code in (0, 31, -32):
+            windows(table(f"psrr_op_{code}_{temperature}.txt"), vdd)
+            data = table(f"psrr_ac_{code}_{temperature}.txt")
+            response = measure.at_frequency(data["frequency"].real, data["v(out)"] / data["v(vdd)"], 1e5)
+            print(f"gain code {code} at {temperature} C:")
+            print(f"psrr_100k_db = {-20 * math.log10(abs(response)):.3f}")
+
+
+def startup():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    for case in range(14):
+        operating = table(f"startup_op_{case}.txt")
+        trace = table(f"startup_tran_{case}.txt")
+        reference = trace["v(xa.xloops.xref.e2)"] - trace["v(xa.xloops.xref.f)"]
+        held = operating["v(xa.xloops.xref.e2)"][0] - operating["v(xa.xloops.xref.f)"][0]
+        measure.check_window("operating reference resistor voltage", held, 0.030, 0.090)
+        measure.check_window("operating VP", operating["v(xa.vp)"][0], 1.0, vdd - 0.1)
+        print(f"case {case}:")
+        print(f"iref_ratio = {measure.settled_ratio(reference, held):.5f}")
+        print(f"vp_ratio = {measure.settled_ratio(trace['v(xa.vp)'], operating['v(xa.vp)'][0]):.5f}")
+        print(f"vce_max_v = {largest_vce(trace):.4f}")
+        if case == 0:
+            print(f"idd_ua = {-trace['i(vsupply)'][-1] * 1e6:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        {"supply": supply, "noise": noise, "loop": loop, "psrr": psrr, "startup": startup}[sys.argv[1]]()
+    except (measure.MeasureError, KeyError, IndexError) as error:
+        print(f"Error: {error}")
+        sys.exit(1)

@@ -1,0 +1,31 @@
+Gatsen supply rejection bench
+.include harness.spi
+.include ../spice/gatsen_core.spice
+.include ../spice/gatsen_analog.spice
+
+* Supplies, with the small signal on VDD
+Vsupply supply 0 dc {vdd} ac 1
+Rsupply supply vdd 0.5
+Vlogic logic 0 {vddd}
+Rlogic logic vddd 10
+
+XA vdd 0 vddd gain5 gain4 gain3 gain2 gain1 gain0 ofs5 ofs4 ofs3 ofs2 ofs1 ofs0 tm1 tm0 atest out gatsen_analog
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+foreach temperature -40 27 125
+  option temp=$temperature
+  foreach code 0 31 -32
+    alterparam gain_code=$code
+    reset
+    op
+    wrdata psrr_op_{$code}_{$temperature}.txt v(out) v(xa.vp) v(xa.xloops.xref.e2) v(xa.xloops.xref.f)
+    ac dec 20 1k 1meg
+    wrdata psrr_ac_{$code}_{$temperature}.txt v(out) v(vdd)
+  end
+end
+.endc
+.end

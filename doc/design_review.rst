@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. Each finding below names the case that failed on paper,
+its severity, what the design does about it and the test or run that covers it. Runs are the benches in
+``signoff/gatsen.toml``, which signoff runs at every corner, and the tests in ``tests/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - Gain loop at an extreme gain code: the string tap (~240 kohm plus the switches) and ~1 pF at INN put a
+       pole near the crossover, and a large input pair makes it worse.
+     - Serious
+     - Lead capacitor CF from OUT to INNT in ``gatsen_trim``, C_INN kept under 0.5 pF, input pair of about
+       100 um2 a side, GBW about 0.3 MHz.
+     - ``loop`` bench (``loop.pm_deg``) through the real trees and test mux at gain codes -32 and +31,
+       -40, 27 and 125 C, every corner
+   * - DR2
+     - OUT near 2.5 V at 125 C and 0.48 V at -40 C with both codes at full scale, at VDD = 3.0 V, where a
+       narrow op amp range clips and the supply shift grows to tens of mV.
+     - Serious
+     - Op amp input range 0.25 to 1.55 V and output range 0.4 to 2.6 V at 3.0 V.
+     - ``supply`` bench (``supply.shift_mv``) at codes 0/0 and the four extreme pairs, -40..125 C, every
+       corner
+   * - DR3
+     - The cell loop closed inside the drawn core can't be broken for a probe once extracted.
+     - Serious
+     - The loop leaves the cell through VPD and VP, which ``gatsen_analog`` joins by a wire.
+     - ``loop`` bench (``loop.cell_pm_deg``), which breaks the loop between VPD and VP
+   * - DR4
+     - The sensing cell has a zero-current operating point, which a DC solution from zero can find, and a
+       dead chain reads as quiet.
+     - Serious
+     - Static start-up in ``gatsen_sense`` that feeds VP while the divider current is low; start-up in
+       ``gatsen_ref``. Every operating-point bench checks VP, the reference current and OUT against windows
+       and fails rather than print.
+     - ``startup`` bench (``startup.iref_ratio``, ``startup.vp_ratio``) at every corner; the window checks in
+       ``benches/post.py`` and ``benches/trim.py``
+   * - DR5
+     - dVBE carries the model's NF(T), 1.8 % above kT/q ln 21 and convex, which leaves about 1 C of curvature
+       after trim.
+     - Serious
+     - The design centre uses the simulated dVBE. Curvature budget 1.0 C.
+     - ``trim`` bench (``trim.err_max_c``) at every corner, and its check reading at 27 C
+   * - DR6
+     - Controller frames applied on ten's fall, or cut short, label readings with the wrong codes or set a
+       test mode by accident.
+     - Serious
+     - Frames are applied on the 15th bit and held while ten is high; short and long frames are dropped.
+     - Planned with the controller; it is not built yet and stands in ``signoff/pending``
+   * - DR7
+     - With two readings a temperature the fit residual is always zero, and one offset code gives rank 1.
+     - Serious
+     - At least three readings a temperature over at least two gain and two offset codes, paired between
+       the trim temperatures; a rank check; the residual is reported with its degrees of freedom.
+     - ``tests/test_trim.py``
+   * - DR8
+     - Mode 01 with ATEST forced to 0 V or VDD pulls the emitter node hard and reverse-biases every npn13G2.
+     - Serious
+     - About 2 Mohm of rppd between VS and the mode 01 switch in ``gatsen_tmux``.
+     - ``startup`` bench with ATEST at 0 V, VDD and open in every test mode (``startup.vce_max_v``)
+   * - DR9
+     - As a follower the op amp sees a feedback factor of 1, and a margin that just passes in the gain loop
+       falls to about 47 degrees.
+     - Minor
+     - The op amp is compensated for every feedback factor up to 1.
+     - ``loop`` bench in test mode 11
+   * - DR10
+     - R_B alone gives about 50 uV rms at OUT, and totals grow about 15 % at 125 C.
+     - Minor
+     - Divider current raised to about 6 uA and tail to about 8 uA; noise designed at 125 C.
+     - ``noise`` bench (``noise.out_rms_mv``) at 27 and 125 C
+   * - DR11
+     - Plain Miller compensation with a PMOS output stage gives 4 to 11 dB of supply rejection at 100 kHz.
+     - Minor
+     - Compensation through the first stage's cascode node.
+     - ``psrr`` bench (``psrr.psrr_100k_db``, a stretch row)
+   * - DR12
+     - Correcting a 2 % slope with the gain code moves the 0 C intercept by 20 mV, which uses up the offset
+       range.
+     - Minor
+     - Offset range +-80 mV in steps of about 2.5 mV.
+     - ``trim`` bench at every corner and in every mismatch sample
+   * - DR13
+     - With offset-binary codes, OUT reads about 20 C off while VDDD is still down.
+     - Minor
+     - Two's complement codes, zeros nominal; the level shifters give 0 while VDDD is 0 V.
+     - ``startup`` bench with VDD before VDDD
+   * - DR14
+     - Sweeping every code pair at every temperature and corner takes about 7 CPU hours.
+     - Minor
+     - Every bench uses named code sets.
+     - CI run time, printed at the end of ``.ci/run``
+   * - DR15
+     - Q2 runs at about 0.2 uA a unit, where VBE2 lies below the model's stated range.
+     - Minor
+     - None in the circuit. The datasheet states that the kit's model is extrapolated there.
+     - None; a datasheet note

@@ -1,0 +1,1 @@
+"""Gatsen die-temperature sensor: trim procedure, measurements and model."""
