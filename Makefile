@@ -44,7 +44,7 @@ signoff: netlists venv
 test: pytest signoff
 
 line: netlists venv
-	signoff sim signoff/gatsen.toml trim --corner tt
+	signoff sim signoff/gatsen.toml trim --corner tt --samples 0
 	$(PYTHON) benches/plot_line.py build/signoff/gatsen.sim.trim/spec/trim/tt/line.csv doc/plots/line.png
 
 clean:

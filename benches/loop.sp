@@ -1,4 +1,9 @@
 Gatsen loop bench
+
+* Gain loop at gain codes +31 and -32, then the follower (test mode 11)
+.func gain_of(s) {s < 0.5 ? 31 : s < 1.5 ? -32 : 0}
+.func offset_of(s) {0}
+.func mode_of(s) {s < 1.5 ? 0 : 3}
 .include harness.spi
 .include ../spice/gatsen_core.spice
 .include ../spice/gatsen_analog.spice
@@ -26,47 +31,36 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
+* Each operating point is solved first for the window check
 foreach temperature -40 27 125
   option temp=$temperature
-
-* Gain loop at both extreme gain codes, then as a follower
-  foreach case 31 -32 11
-    if $case = 11
-      alterparam gain_code=0
-      alterparam tm_code=3
-    else
-      alterparam gain_code=$case
-      alterparam tm_code=0
-    end
-    reset
+  foreach slot 0 1 2
+    alter vslot dc=$slot
     op
-    wrdata loop_op_gain_{$case}_{$temperature}.txt v(out) v(vp) v(xa.xref.e2) v(xa.xref.f)
+    wrdata loop_op_{$slot}_{$temperature}.txt v(out) v(vp) v(xa.xref.e2) v(xa.xref.f)
+
+* Gain loop: voltage run, then current run
     alter @vgain[acmag]=1
-    alter @igain[acmag]=0
     ac dec 20 1 1g
-    wrdata loop_v_gain_{$case}_{$temperature}.txt v(outa) v(out)
+    wrdata loop_v_gain_{$slot}_{$temperature}.txt v(outa) v(out)
     alter @vgain[acmag]=0
     alter @igain[acmag]=1
     ac dec 20 1 1g
-    wrdata loop_i_gain_{$case}_{$temperature}.txt i(vgain)
+    wrdata loop_i_gain_{$slot}_{$temperature}.txt i(vgain)
     alter @igain[acmag]=0
-  end
 
-* Cell loop at code 0
-  alterparam gain_code=0
-  alterparam tm_code=0
-  reset
-  op
-  wrdata loop_op_cell_{$temperature}.txt v(out) v(vp) v(xa.xref.e2) v(xa.xref.f)
-  alter @vcell[acmag]=1
-  alter @icell[acmag]=0
-  ac dec 20 1 1g
-  wrdata loop_v_cell_{$temperature}.txt v(vpd) v(vp)
-  alter @vcell[acmag]=0
-  alter @icell[acmag]=1
-  ac dec 20 1 1g
-  wrdata loop_i_cell_{$temperature}.txt i(vcell)
-  alter @icell[acmag]=0
+* Cell loop at gain code +31
+    if $slot = 0
+      alter @vcell[acmag]=1
+      ac dec 20 1 1g
+      wrdata loop_v_cell_{$temperature}.txt v(vpd) v(vp)
+      alter @vcell[acmag]=0
+      alter @icell[acmag]=1
+      ac dec 20 1 1g
+      wrdata loop_i_cell_{$temperature}.txt i(vcell)
+      alter @icell[acmag]=0
+    end
+  end
 end
 .endc
 .end

@@ -1,10 +1,15 @@
 Gatsen noise bench
+
+* Gain codes 0, +31 and -32
+.func gain_of(s) {s < 0.5 ? 0 : s < 1.5 ? 31 : -32}
+.func offset_of(s) {0}
+.func mode_of(s) {0}
 .include harness.spi
 .include ../spice/gatsen_core.spice
 .include ../spice/gatsen_analog.spice
 
 * Supplies
-Vsupply supply 0 {vdd}
+Vsupply supply 0 dc {vdd} ac 1
 Rsupply supply vdd 0.5
 Vlogic logic 0 {vddd}
 Rlogic logic vddd 10
@@ -16,15 +21,13 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-* Integrate the output noise at the nominal and both extreme gain codes
-foreach code 0 31 -32
-  alterparam gain_code=$code
-  reset
+* Integrate the output noise at each code; the same operating point is solved first for the window check
+foreach slot 0 1 2
+  alter vslot dc=$slot
   op
-  wrdata noise_op_{$code}.txt v(out) v(xa.vp) v(xa.xloops.xref.e2) v(xa.xloops.xref.f)
+  wrdata noise_op_{$slot}.txt v(out) v(xa.vp) v(xa.xloops.xref.e2) v(xa.xloops.xref.f)
   noise v(out) vsupply dec 20 1 10k
-  setplot noise2
-  wrdata noise_total_{$code}.txt onoise_total
+  wrdata noise_total_{$slot}.txt onoise_total
 end
 .endc
 .end

@@ -20,11 +20,11 @@ NPN_GROUPS = {
 FOLDER = Path(os.environ.get("SIGNOFF_DIR", "."))
 
 
-def table(name):
+def table(name, scaled=True):
     path = FOLDER / name
     if not path.is_file():
         raise measure.MeasureError(f"{name} was not written, so its run did not finish")
-    return measure.read_table(path)
+    return measure.read_table(path, scaled)
 
 
 def windows(data, vdd, prefix="xa.xloops.", vp="v(xa.vp)"):
@@ -45,42 +45,46 @@ def largest_vce(data):
 
 
 def supply():
-    for pair in range(5):
-        low, high = table(f"supply_{pair}_3.0.txt"), table(f"supply_{pair}_3.6.txt")
-        windows(low, 3.0)
-        windows(high, 3.6)
-        change, index = measure.largest_change(low["v(out)"], high["v(out)"])
-        print(f"code pair {pair}: largest shift at {low['temp-sweep'][index]:g} C")
+    low, high = table("supply_3.0.txt"), table("supply_3.6.txt")
+    windows(low, 3.0)
+    windows(high, 3.6)
+    slots = 5
+    rows = len(low["v(out)"])
+    if rows != len(high["v(out)"]) or rows % slots:
+        raise measure.MeasureError(f"the supply sweeps hold {rows} and {len(high['v(out)'])} rows, not a multiple of {slots}")
+    temperatures = rows // slots
+    for slot in range(slots):
+        part = slice(slot * temperatures, (slot + 1) * temperatures)
+        change, index = measure.largest_change(low["v(out)"][part], high["v(out)"][part])
+        print(f"code pair {slot}: largest shift in row {index} of the temperature sweep")
         print(f"shift_mv = {change * 1e3:.5f}")
-        print(f"vce_max_v = {max(largest_vce(low), largest_vce(high)):.4f}")
+    print(f"vce_max_v = {max(largest_vce(low), largest_vce(high)):.4f}")
 
 
 def noise():
     vdd = float(os.environ["SIGNOFF_VDD"])
-    for code in (0, 31, -32):
-        windows(table(f"noise_op_{code}.txt"), vdd)
-        total = table(f"noise_total_{code}.txt")["onoise_total"][0]
+    for slot, code in enumerate((0, 31, -32)):
+        windows(table(f"noise_op_{slot}.txt"), vdd)
+        total = table(f"noise_total_{slot}.txt", scaled=False)["onoise_total"][0]
         print(f"gain code {code}:")
         print(f"out_rms_mv = {total * 1e3:.5f}")
+
+
+def loop_margin(name, driver, load, probe):
+    voltage, current = table(f"loop_v_{name}.txt"), table(f"loop_i_{name}.txt")
+    gain = measure.loop_gain(voltage[driver], voltage[load], current[probe], [1.0] * len(current[probe]))
+    return measure.phase_margin(voltage["frequency"].real, gain)
 
 
 def loop():
     vdd = float(os.environ["SIGNOFF_VDD"])
     for temperature in (-40, 27, 125):
-        for case in (31, -32, 11):
-            windows(table(f"loop_op_gain_{case}_{temperature}.txt"), vdd, "xa.", "v(vp)")
-            voltage, current = table(f"loop_v_gain_{case}_{temperature}.txt"), table(f"loop_i_gain_{case}_{temperature}.txt")
-            gain = measure.loop_gain(voltage["v(outa)"], voltage["v(out)"], current["i(vgain)"],
-                                     [1.0] * len(current["i(vgain)"]))
-            margin, crossing = measure.phase_margin(voltage["frequency"].real, gain)
-            label = "follower" if case == 11 else f"gain code {case}"
+        for slot, label in enumerate(("gain code 31", "gain code -32", "follower")):
+            windows(table(f"loop_op_{slot}_{temperature}.txt"), vdd, "xa.", "v(vp)")
+            margin, crossing = loop_margin(f"gain_{slot}_{temperature}", "v(outa)", "v(out)", "i(vgain)")
             print(f"{label} at {temperature} C: crossover {crossing / 1e3:.1f} kHz")
             print(f"pm_deg = {margin:.3f}")
-        windows(table(f"loop_op_cell_{temperature}.txt"), vdd, "xa.", "v(vp)")
-        voltage, current = table(f"loop_v_cell_{temperature}.txt"), table(f"loop_i_cell_{temperature}.txt")
-        gain = measure.loop_gain(voltage["v(vpd)"], voltage["v(vp)"], current["i(vcell)"],
-                                 [1.0] * len(current["i(vcell)"]))
-        margin, crossing = measure.phase_margin(voltage["frequency"].real, gain)
+        margin, crossing = loop_margin(f"cell_{temperature}", "v(vpd)", "v(vp)", "i(vcell)")
         print(f"cell loop at {temperature} C: crossover {crossing / 1e3:.1f} kHz")
         print(f"cell_pm_deg = {margin:.3f}")
 
@@ -88,9 +92,9 @@ def loop():
 def psrr():
     vdd = float(os.environ["SIGNOFF_VDD"])
     for temperature in (-40, 27, 125):
-        for code in (0, 31, -32):
-            windows(table(f"psrr_op_{code}_{temperature}.txt"), vdd)
-            data = table(f"psrr_ac_{code}_{temperature}.txt")
+        for slot, code in enumerate((31, -32)):
+            windows(table(f"psrr_op_{slot}_{temperature}.txt"), vdd)
+            data = table(f"psrr_ac_{slot}_{temperature}.txt")
             response = measure.at_frequency(data["frequency"].real, data["v(out)"] / data["v(vdd)"], 1e5)
             print(f"gain code {code} at {temperature} C:")
             print(f"psrr_100k_db = {-20 * math.log10(abs(response)):.3f}")

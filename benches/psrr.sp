@@ -1,4 +1,9 @@
 Gatsen supply rejection bench
+
+* Both extreme gain codes
+.func gain_of(s) {s < 0.5 ? 31 : -32}
+.func offset_of(s) {0}
+.func mode_of(s) {0}
 .include harness.spi
 .include ../spice/gatsen_core.spice
 .include ../spice/gatsen_analog.spice
@@ -16,15 +21,15 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
+* Each operating point is solved first for the window check
 foreach temperature -40 27 125
   option temp=$temperature
-  foreach code 0 31 -32
-    alterparam gain_code=$code
-    reset
+  foreach slot 0 1
+    alter vslot dc=$slot
     op
-    wrdata psrr_op_{$code}_{$temperature}.txt v(out) v(xa.vp) v(xa.xloops.xref.e2) v(xa.xloops.xref.f)
+    wrdata psrr_op_{$slot}_{$temperature}.txt v(out) v(xa.vp) v(xa.xloops.xref.e2) v(xa.xloops.xref.f)
     ac dec 20 1k 1meg
-    wrdata psrr_ac_{$code}_{$temperature}.txt v(out) v(vdd)
+    wrdata psrr_ac_{$slot}_{$temperature}.txt v(out) v(vdd)
   end
 end
 .endc

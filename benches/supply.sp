@@ -1,4 +1,9 @@
 Gatsen supply bench
+
+* Code pairs: 0/0 and the four extreme pairs
+.func gain_of(s) {s < 0.5 ? 0 : s < 2.5 ? 31 : -32}
+.func offset_of(s) {s < 0.5 ? 0 : s < 1.5 ? 31 : s < 2.5 ? -32 : s < 3.5 ? 31 : -32}
+.func mode_of(s) {0}
 .include harness.spi
 .include ../spice/gatsen_core.spice
 .include ../spice/gatsen_analog.spice
@@ -16,34 +21,11 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-* Sweep each code pair at both supply ends
-foreach pair 0 1 2 3 4
-  if $pair = 0
-    alterparam gain_code=0
-    alterparam offset_code=0
-  end
-  if $pair = 1
-    alterparam gain_code=31
-    alterparam offset_code=31
-  end
-  if $pair = 2
-    alterparam gain_code=31
-    alterparam offset_code=-32
-  end
-  if $pair = 3
-    alterparam gain_code=-32
-    alterparam offset_code=31
-  end
-  if $pair = 4
-    alterparam gain_code=-32
-    alterparam offset_code=-32
-  end
-  reset
-  foreach level 3.0 3.6
-    alter vsupply dc=$level
-    dc temp -40 125 15
-    wrdata supply_{$pair}_{$level}.txt v(out) v(xa.vp) v(xa.xloops.xref.e2) v(xa.xloops.xref.f) v(xa.xloops.xref.e1) v(xa.xloops.xcore.xsense.c1) v(xa.xloops.xcore.xsense.c2) v(xa.xloops.xcore.xsense.nb) v(xa.xloops.vs)
-  end
+* Sweep every code pair over temperature at both supply ends
+foreach level 3.0 3.6
+  alter vsupply dc=$level
+  dc temp -40 125 15 vslot 0 4 1
+  wrdata supply_{$level}.txt v(out) v(xa.vp) v(xa.xloops.xref.e2) v(xa.xloops.xref.f) v(xa.xloops.xref.e1) v(xa.xloops.xcore.xsense.c1) v(xa.xloops.xcore.xsense.c2) v(xa.xloops.xcore.xsense.nb) v(xa.xloops.vs)
 end
 .endc
 .end

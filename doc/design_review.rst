@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn. Each finding below names the case that failed on paper,
 its severity, what the design does about it and the test or run that covers it. Runs are the benches in
-``signoff/gatsen.toml``, which signoff runs at every corner, and the tests in ``tests/``.
+``signoff/gatsen.toml``, which signoff runs at every corner, and the tests in ``tests/``. The benches simulate
+the schematic until the core is drawn.
 
 .. list-table::
    :header-rows: 1
@@ -18,8 +19,9 @@ its severity, what the design does about it and the test or run that covers it. 
      - Gain loop at an extreme gain code: the string tap (~240 kohm plus the switches) and ~1 pF at INN put a
        pole near the crossover, and a large input pair makes it worse.
      - Serious
-     - Lead capacitor CF from OUT to INNT in ``gatsen_trim``, C_INN kept under 0.5 pF, input pair of about
-       100 um2 a side, GBW about 0.3 MHz.
+     - Lead capacitor CF from OUT to INNT in ``gatsen_trim``, input pair of about 100 um2 a side, GBW about
+       0.3 MHz. C_INN comes out at about 0.78 pF in the schematic estimate, above the plan's 0.5 pF, because every
+       node of the gain tree loads the tap; CF (1.3 pF) is sized for that estimate.
      - ``loop`` bench (``loop.pm_deg``) through the real trees and test mux at gain codes -32 and +31,
        -40, 27 and 125 C, every corner
    * - DR2

@@ -125,14 +125,17 @@ def settled_ratio(trace, operating):
     return float(trace[-1] / operating)
 
 
-def read_table(path):
+def read_table(path, scaled=True):
     """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale.
 
-    A complex vector takes two columns of the same name, real then imaginary.
+    A complex vector takes two columns of the same name, real then imaginary. A plot without a scale (an
+    operating point, integrated noise) repeats its first vector as the scale; scaled=False drops that column.
     """
     with open(path) as handle:
         header = handle.readline().split()
         rows = [line.split() for line in handle if line.strip()]
+    if not scaled:
+        header, rows = header[1:], [row[1:] for row in rows]
     if not header or not rows:
         raise MeasureError(f"{path} holds no table")
     if any(len(row) != len(header) for row in rows):

@@ -163,6 +163,8 @@ def test_read_table(tmp_path):
     table = read_table(path)
     assert table["v(out)"][0] == pytest.approx(0.5 - 0.25j)
     assert table["i(v1)"][0] == pytest.approx(1e-6 + 2e-6j)
+    path.write_text(" onoise_total onoise_total\n 9.2e-05 9.2e-05\n")
+    assert read_table(path, scaled=False)["onoise_total"] == pytest.approx([9.2e-05])
     path.write_text(" temp v(out)\n 1.0 2.0\n 3.0\n")
     with pytest.raises(MeasureError, match="header"):
         read_table(path)

@@ -161,12 +161,12 @@ C {devices/lab_pin.sym} -380 -70 0 1 {name=l90 lab=SU}
 C {devices/lab_pin.sym} -380 -40 0 1 {name=l91 lab=VSS}
 C {devices/lab_pin.sym} -380 -10 0 1 {name=l92 lab=VSS}
 T {1/1: senses the running core (VGS = VBE + VGS(M5)) and pulls SU low} -360 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -200 -40 0 0 {name=M14 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 -40 0 0 {name=M14 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -220 -40 0 0 {name=l93 lab=SU}
 C {devices/lab_pin.sym} -180 -70 0 1 {name=l94 lab=VPB}
 C {devices/lab_pin.sym} -180 -40 0 1 {name=l95 lab=VSS}
 C {devices/lab_pin.sym} -180 -10 0 1 {name=l96 lab=VSS}
-T {1/1: start-up kick, pulls VPB down while the core is off} -160 0 0 0 0.2 0.2 {}
+T {4/1: start-up kick, pulls VPB down while the core is off} -160 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1100 -140 0 0 {name=C2 model=cparasitic spiceprefix=X C=20f}
 C {devices/lab_pin.sym} 1100 -170 0 1 {name=l97 lab=VPB}
 C {devices/lab_pin.sym} 1100 -110 0 1 {name=l98 lab=VSS}
@@ -189,3 +189,7 @@ C {sg13g2_pr/cap_cpara.sym} 1580 -140 0 0 {name=C8 model=cparasitic spiceprefix=
 C {devices/lab_pin.sym} 1580 -170 0 1 {name=l109 lab=SU}
 C {devices/lab_pin.sym} 1580 -110 0 1 {name=l110 lab=VSS}
 T {Estimated wire loads} 1100 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -600 -160 0 0 {name=C9 model=cap_cmim spiceprefix=X w=12e-6 l=12e-6 m=1}
+C {devices/lab_pin.sym} -600 -190 0 1 {name=l123 lab=VDD}
+C {devices/lab_pin.sym} -600 -130 0 1 {name=l124 lab=SU}
+T {12x12 (~0.2 pF): lifts SU with the supply ramp, so the kick acts at once in the cold} -580 -100 0 0 0.2 0.2 {}

@@ -1,0 +1,97 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was designed, with its cause and the fix now in the design.
+Figures are from schematic simulations at the corner named.
+
+Reference
+---------
+
+Supply dependence through the NMOS pair
+   The first reference let the supply swing reach the drain of the NMOS that sits above R1, and its current moved
+   by 1 % from 3.0 to 3.6 V at tt. A cascode (M4) whose gate is one VGS above the pair's gates now holds that drain,
+   and self-cascodes (M15 to M17) hold the output mirrors. The move is now 0.4 % at tt.
+
+No headroom at 3.0 V and -40 C
+   The cascode diode stacked on the pair, with body effect, left the core mirror about 0.2 V at slow_cold, and the
+   current fell by 1.5 % from 3.3 to 3.0 V. A wider diode (64/2), a wider pair (32/8) and a wider mirror (16/8)
+   cut the fall to 0.45 %.
+
+Sensing cell
+------------
+
+Too little loop margin
+   A 0.6 pF Miller capacitor with a 40/10 feed PMOS gave 52 degrees and 6 dB of gain margin, because the feed
+   PMOS had too little gm and the mirror pole sat near 2 MHz. A wide, short feed PMOS (80/2), a 40/5 mirror and a
+   1.35 pF capacitor give at least 79.7 degrees at every corner.
+
+Start-up released too early
+   An NMOS that sensed B2 let go of VP at about 0.74 V, where the pair barely conducted, and the operating point
+   stopped there with VS at 0.02 V. The start-up now compares a 1/8 copy of the Q1 collector current with a 50 nA
+   sink and drives its injector through an inverter.
+
+No headroom at 3.0 V and 125 C
+   Body effect raised the cascode VGS to about 1.0 V, and the cascode bias PMOS kept only 0.08 to 0.11 V. VCE fell
+   to 0.43 V and VS moved by 1.3 mV with the supply. A weak-inversion mirror (40/5) and 16/1 cascodes restore
+   0.2 V of margin and a 0.2 mV move.
+
+VD not flat
+   With b = 6, VD rose by 0.23 mV/K. b = 5 (R_A of eight units) keeps it under 0.1 mV/K.
+
+Op amp
+------
+
+Complex pole pair from the compensation
+   With 4/2 NMOS cascodes and no capacitor on the output gate, compensation through the cascode node left a pole
+   pair near 3 MHz with a Q of about 4, and the follower's gain margin was about 2 dB. Wider cascodes (20/1) and
+   1.5 pF from the output gate to VDD give about 15 dB and at least 75 degrees.
+
+Fold sinks in triode
+   A 2/8 cascode bias diode put the fold nodes at 0.235 V, below the sinks' saturation voltage. A 1/18 diode at
+   1 uA holds them at 0.51 V.
+
+Load cascode bias drifting with temperature
+   A plain long PMOS diode for the load cascode bias rose with temperature while the cascode's VSG fell, and at
+   fast_hot, 125 C and OUT = 0.4 V the cascode entered triode. A triode PMOS under a replica of the load cascode
+   now makes that bias, and a smaller output PMOS (12/2) leaves room at its gate.
+
+Supply current over budget
+   The first cut drew 24.8 uA at 2 uA of bias and 34 uA at fast_hot and 125 C. Bias branches of 1 uA and a 6 uA
+   output stage bring it to 20 uA at tt.
+
+Trim network and level shifter
+------------------------------
+
+Default of the level shifter too weak
+   With three diodes in the weak leg that sets Y = 0 while VDDD is off, the leg's node collapsed under 1 pA at
+   ss and -40 C. Two diodes hold it at 1.4 V under 100 pA, at a cost of a few nA while A = 1.
+
+Level shifter operating point at -40 C
+   The diode leg sat at zero current and left a nearly singular node, and ngspice fell back to a transient
+   operating point that put INNT 25 uV off. Bypass PMOS gated by X (M16, M17) remove the node.
+
+Device length over the kit's limit
+   The weak leg was first drawn at L = 20 um, over the 10 um that the kit's sg13_hv layout generator allows. It
+   is now 10 um.
+
+Tap fractions drifting over corners
+   With 0.5 um wide tap steps the resistor heads made up 12 % of a step and only 0.5 % of a long unit, and heads
+   follow neither the sheet corner nor the body's temperature term. Fractions moved by up to 0.34 step. Steps
+   2 um wide cut this.
+
+Ratio tables off from the model
+   The tables first used the rppd symbol's formula, which widens the body by 6 nm, where the kit's model widens
+   it by 12 nm. Taps were 0.5 to 1 mV off. The generator now uses the model's figure.
+
+Capacitance at INN
+   Every tree node is tied resistively to the tap region, so the whole tree loads INN: 0.86 pF with 1 um
+   switches. Smaller gain-tree switches bring it to about 0.68 pF, plus about 0.1 pF of test mux and op amp.
+   This is still above the 0.5 pF of the plan, and CF (1.3 pF) is sized for the estimate.
+
+Whole circuit
+-------------
+
+Open test pin without a DC level
+   With ATEST open, the nodes behind the off test-mux switches had no DC path but the switches' leakage, and
+   the whole circuit's operating point failed at every stepping method. Junction leakage gives such nodes their
+   level on silicon, so every simulation carries ngspice's rshunt of 1 Tohm from each node.

@@ -1,0 +1,109 @@
+# Gatsen
+
+Gatsen is a die-temperature sensor IP for a power-management chip on IHP SG13G2. Its analog output follows
+OUT = 1.00 V + 10 mV/°C from -40 to 125 °C (0.60 V to 2.25 V), and the chip's ADC reads it for thermal
+foldback and shutdown. A production tester trims it at 0 and 100 °C through a built-in test mode. The analog
+part runs from VDD = 3.0 to 3.6 V on sg13_hv devices, and its trim and mode pins are 1.2 V logic from VDDD.
+
+The sensing cell is a PTAT-minus-VBE cell closed into a loop. Two npn13G2 at an emitter ratio of 21 (Q1 one
+unit, Q2 twenty-one) share an emitter node VS. A divider R_A, R_B, R_C from VP carries the pair's bases, and the
+loop forces equal collector currents, so that dVBE appears across R_B. With a = R_C/R_B and b = (R_A+R_B)/R_B,
+
+    VS = a·dVBE − VBE2        VP = (a+b)·dVBE        VD = VP − VS = VBE2 + b·dVBE
+
+The design uses a = 16.5 and b = 5, which makes VD nearly flat over temperature. A non-inverting stage with a
+trimmed feedback string then gives
+
+    OUT = G_g · (VS + Vos + f_o · VD)
+
+where the gain code g picks the string tap (G_g) and the offset code o picks a tap of a ladder from VS to VP
+(f_o). Both codes are two's complement, so unprogrammed pins (all zeros, also while VDDD is off) give the
+nominal line.
+
+## Block diagram
+
+```
+ VDD 3.0..3.6 V                                               VDDD 1.2 V
+ +------------------+ IBS  +-----------------------------+        | GAIN[5:0] OFS[5:0] TM[1:0]
+ | gatsen_ref       |----->| gatsen_sense                |        v
+ | dVBE/R, start-up | IBO  | Q1 x1, Q2 x21, divider      |   +-----------------------------+
+ +------------------+--+   | VS = emitters, VP = divider |   | gatsen_trim (12 gatsen_ls)  |
+        | IREF_T       |   +-----------------------------+   | ladder VS..VP -> INPT       |
+        |              |        VS |     VP | VPD           | string OUT..VSS -> INNT, CF |
+        |              |           +--------+-------------->+-----------------------------+
+        |              |                                          | INPT        | INNT
+        v              |   +-----------------------------------------------------------+
+        +--------------+-->| gatsen_tmux (2 gatsen_ls): INP, INN, ATEST by TM           |
+                       |   +-----------------------------------------------------------+
+                       |          | INP   | INN                                  | ATEST
+                       |   +------v-------v------+
+                       +-->| gatsen_opamp        |--> OUT (20 pF, 1 Mohm)
+                           +---------------------+
+ gatsen_core = gatsen_sense + gatsen_opamp; gatsen_analog = every block, VPD joined to VP
+```
+
+## Ports of gatsen_analog
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V analog supply and ground |
+| VDDD | supply | 1.2 V logic supply of the code and mode pins |
+| GAIN5..GAIN0 | in, 1.2 V | gain code, two's complement, -32..31; a larger code gives a larger gain |
+| OFS5..OFS0 | in, 1.2 V | offset code, two's complement, -32..31; a larger code gives a higher OUT |
+| TM1, TM0 | in, 1.2 V | test mode, below |
+| ATEST | analog | test pin |
+| OUT | out | 1.00 V + 10 mV/°C, for a load of at most 20 pF and at least 1 Mohm |
+
+| TM | mode | ATEST | op amp |
+|---|---|---|---|
+| 00 | off | open | normal |
+| 01 | VS | VS through 2 Mohm; read it with a meter of at least 1 Gohm | normal |
+| 10 | reference current | a copy of the reference current; hold ATEST at 0.5 to 2.0 V | normal |
+| 11 | follower | input | INP from ATEST, INN from OUT |
+
+RESULTS_TABLE
+
+## Trimming a part
+
+The procedure is `gatsen/trim.py`. At each trim temperature (0 and 100 °C, in either order) you read OUT at
+three or more code pairs that cover at least two gain codes and two offset codes, the same pairs at both
+temperatures. The procedure fits VS + Vos and VD at each temperature through the network's ratio table
+(`gatsen/ratios.csv`), picks the codes that minimise the larger error at the two trim points, and reports the
+fit residual in mV with its degrees of freedom. A reading at any third temperature is reported as the error, in
+°C, that a two-point line cannot remove. Missing or non-finite readings, a rank below two, a temperature given
+twice and codes out of range are errors that name the reading.
+
+    python3 -m gatsen.trim readings.csv --at 0 --at 100
+
+The CSV holds the columns `temperature_c`, `gain_code`, `offset_code` and `out_v`. The trim bench uses the four
+pairs 0/0, 16/0, 0/16 and -16/-16.
+
+## Building and testing
+
+signoff is a tool that this project needs: it is the project's sign-off, and its last line is its verdict.
+Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed is listed in
+`signoff/pending`, which is the one list of what is not met or not built yet.
+
+| command | what it does |
+|---|---|
+| `make test` | the test command: pytest on `tests/`, then `signoff run` on every configuration in `signoff/` |
+| `make line` | the sensor at tt with code 0/0 and after the trim: a table of OUT and error, and `doc/plots/line.png` |
+| `make netlists` | netlists the xschem leaf cells into `build/spice/` |
+| `make ratios` | writes `xschem/gatsen_trim.sch` and `gatsen/ratios.csv` again from `xschem/gen_trim.py` |
+| `.ci/run` | installs what CI needs, runs `make test`, prints `signoff/pending` and the run time |
+
+The make targets create a virtual environment in `.venv` with the Python packages of `requirements.txt`.
+The machine must have xschem, ngspice with its shared library, signoff and the IHP SG13G2 kit under
+`$PDK_ROOT`.
+
+## Where things are
+
+| folder | contents |
+|---|---|
+| `xschem/` | the leaf cells and their symbols; `gen_trim.py` types out `gatsen_trim.sch` |
+| `spice/` | `gatsen_core` and `gatsen_analog`, the SPICE levels above the leaves |
+| `benches/` | the ngspice decks, the trim bench and the scripts that read their results |
+| `gatsen/` | the trim procedure, the bench measurements and the in-process ngspice used by the trim bench |
+| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `tests/` | pytest tests; `tests/cases/` holds the inputs they use |
+| `doc/` | the design review, the design failures and the plots |
