@@ -66,7 +66,7 @@ def noise():
     for slot, code in enumerate((0, 31, -32)):
         windows(table(f"noise_op_{slot}.txt"), vdd)
         total = table(f"noise_total_{slot}.txt", scaled=False)["onoise_total"][0]
-        print(f"gain code {code}:")
+        print(f"gain code {code}, an estimate from .noise of the whole chain, 1 Hz to 10 kHz:")
         print(f"out_rms_mv = {total * 1e3:.5f}")
 
 

@@ -17,6 +17,18 @@ No headroom at 3.0 V and -40 C
    current fell by 1.5 % from 3.3 to 3.0 V. A wider diode (64/2), a wider pair (32/8) and a wider mirror (16/8)
    cut the fall to 0.45 %.
 
+Dead reference at slow_cold
+   The start-up's pull-up was a stack of three diode-connected 0.5/40 PMOS. With the core off at ss and -40 C
+   it lifted SU to only 0.31 V, below the kick transistor's threshold, so a zero-current operating point existed
+   and the start-up bench's operating point found it in one test mode. Two 0.3/10 diodes lift SU to 1.6 V there,
+   at a cost of 0.15 to 0.34 uA once the core runs; 10 um is also the longest gate that the kit's device
+   generator draws.
+
+Slow start in the cold
+   At slow_cold the reference took until about 18 us to deliver its current on a 10 us ramp, because SU charged
+   through the weak stack. A 0.2 pF cmim from VDD to SU lifts it with the ramp, and a 4/1 kick transistor pulls
+   VPB harder; the current is within 10 % of its final value by 17 us.
+
 Sensing cell
 ------------
 
@@ -90,6 +102,13 @@ Capacitance at INN
 
 Whole circuit
 -------------
+
+Start-up transients that stall
+   Ramping VDD from 0 V, ngspice stopped with 'timestep too small' near 0.85 V, where nodes of the reference
+   and the sensing cell are held only by leakage and npn13G2 sit in reverse at a few mV, and again when the
+   test mode switches in as VDDD rises. The 20 pF load as a kit cmim (55 mohm in series, a 1 ps time constant)
+   made it worse. The start-up bench runs the ramps with backward Euler, a tight truncation-error bound and an
+   abstol of 100 pA, and models the ADC's 20 pF as an ideal capacitor.
 
 Open test pin without a DC level
    With ATEST open, the nodes behind the off test-mux switches had no DC path but the switches' leakage, and

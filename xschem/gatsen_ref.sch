@@ -139,22 +139,17 @@ C {sg13g2_pr/cap_cmim.sym} 1800 -470 0 0 {name=C1 model=cap_cmim spiceprefix=X w
 C {devices/lab_pin.sym} 1800 -500 0 1 {name=l75 lab=VDD}
 C {devices/lab_pin.sym} 1800 -440 0 1 {name=l76 lab=VPB}
 T {26x26 (~1 pF): holds VSG of the mirrors against supply steps} 1820 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -400 -360 0 0 {name=M10 l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -400 -360 0 0 {name=M10 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -420 -360 0 0 {name=l77 lab=S1}
 C {devices/lab_pin.sym} -380 -390 0 1 {name=l78 lab=VDD}
 C {devices/lab_pin.sym} -380 -360 0 1 {name=l79 lab=VDD}
 C {devices/lab_pin.sym} -380 -330 0 1 {name=l80 lab=S1}
-C {sg13g2_pr/sg13_hv_pmos.sym} -400 -260 0 0 {name=M11 l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -420 -260 0 0 {name=l81 lab=S2}
+C {sg13g2_pr/sg13_hv_pmos.sym} -400 -260 0 0 {name=M11 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -420 -260 0 0 {name=l81 lab=SU}
 C {devices/lab_pin.sym} -380 -290 0 1 {name=l82 lab=S1}
 C {devices/lab_pin.sym} -380 -260 0 1 {name=l83 lab=VDD}
-C {devices/lab_pin.sym} -380 -230 0 1 {name=l84 lab=S2}
-C {sg13g2_pr/sg13_hv_pmos.sym} -400 -160 0 0 {name=M12 l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -420 -160 0 0 {name=l85 lab=SU}
-C {devices/lab_pin.sym} -380 -190 0 1 {name=l86 lab=S2}
-C {devices/lab_pin.sym} -380 -160 0 1 {name=l87 lab=VDD}
-C {devices/lab_pin.sym} -380 -130 0 1 {name=l88 lab=SU}
-T {0.5/40 x3 diodes: start-up pull-up, tens of nA once M13 holds SU low} -360 -200 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -380 -230 0 1 {name=l84 lab=SU}
+T {0.3/10 x2 diodes: start-up pull-up, lifts SU to 1.6 V with the core off at ss, -40 C; 0.15 to 0.34 uA once M13 holds SU low} -360 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -400 -40 0 0 {name=M13 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -420 -40 0 0 {name=l89 lab=A}
 C {devices/lab_pin.sym} -380 -70 0 1 {name=l90 lab=SU}
