@@ -20,9 +20,10 @@ Rlow atest 0 1e12
 Rhigh atest vdd 1e12
 
 * Backward Euler with a tight truncation-error bound: near 0.85 V the ramp passes through nodes held only by
-* leakage and npn13G2 in reverse at a few mV, where the default steps stall with 'timestep too small';
-* abstol of 100 pA is below every current that the figures read
-.option maxord=1 trtol=1 abstol=1e-10
+* leakage and npn13G2 in reverse at a few mV, where the default steps stall with 'timestep too small', and
+* with ATEST driven the steps stalled again at trtol=1 as the test mode switched in on the VDDD ramp
+* (tt and fast_hot); abstol of 100 pA is below every current that the figures read
+.option maxord=1 trtol=0.7 abstol=1e-10
 
 XA vdd 0 vddd gain5 gain4 gain3 gain2 gain1 gain0 ofs5 ofs4 ofs3 ofs2 ofs1 ofs0 tm1 tm0 atest out gatsen_analog
 

@@ -42,7 +42,8 @@ the schematic until the core is drawn.
      - Serious
      - Static start-up in ``gatsen_sense`` that feeds VP while the divider current is low; start-up in
        ``gatsen_ref``. Every operating-point bench checks VP, the reference current and OUT against windows
-       and fails rather than print.
+       and fails rather than print. The windows caught a dead reference at slow_cold in the first full run,
+       which is fixed (see ``doc/failures.rst``).
      - ``startup`` bench (``startup.iref_ratio``, ``startup.vp_ratio``) at every corner; the window checks in
        ``benches/post.py`` and ``benches/trim.py``
    * - DR5

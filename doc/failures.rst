@@ -114,3 +114,12 @@ Open test pin without a DC level
    With ATEST open, the nodes behind the off test-mux switches had no DC path but the switches' leakage, and
    the whole circuit's operating point failed at every stepping method. Junction leakage gives such nodes their
    level on silicon, so every simulation carries ngspice's rshunt of 1 Tohm from each node.
+
+Start-up bench stalling as the test mode switches in
+   The first CI run of the whole configuration failed its spec check. Run alone, the start-up bench met every
+   row at slow_cold and fast_hot, but at tt it stopped with 'timestep too small' at 26 us in case 12 (follower
+   mode, ATEST held at VDD through 100 ohm), as VDDD rose through 0.7 V and the test mode switched in; a
+   tighter abstol (10 pA) moved the stall to case 6 at tt and cases 11 and 12 at fast_hot, and at slow_cold
+   second-order Gear stalled in several cases and the KLU solver failed the operating point. A truncation-error bound of 0.7 in place of 1 ran all fourteen
+   cases at the three corners. The bench then takes 23 to 31 minutes a corner while other runs share the
+   machine, so its run limit is 60 minutes.
