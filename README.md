@@ -42,6 +42,35 @@ nominal line.
  gatsen_core = gatsen_sense + gatsen_opamp; gatsen_analog = every block, VPD joined to VP
 ```
 
+## Results
+
+Every figure is from the schematic: the whole circuit, every analog block as transistors, simulated by
+`signoff run signoff/gatsen.toml` in a clean clone of commit 869bdf4 (2026-12-24), at the corners tt (3.3 V,
+27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C), with 10 mismatch samples a corner where
+the row asks. "Worst" is the figure nearest its limit and "where" the corner that gave it.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| error after the two-point trim, tt | at most 2.5 C | 1.09 C | tt | met |
+| error after the two-point trim, every corner | at most 2.5 C | 1.25 C | fast_hot | met |
+| error after the trim with mismatch (30 samples) | at most 2.5 C | 1.29 C | tt sample 10 | met |
+| sensitivity after the trim | 9.8 to 10.2 mV/C | 9.96 mV/C | fast_hot | met |
+| output noise 1 Hz to 10 kHz (estimate from .noise) | at most 0.3 mV rms | 0.122 mV rms | slow_cold, 125 C | met |
+| change of OUT from 3.0 to 3.6 V | at most 2 mV | 0.27 mV | slow_cold | met |
+| phase margin of the output loop, 20 pF | at least 55 deg | 76.0 deg | fast_hot | met |
+| phase margin of the sensing cell's loop | at least 55 deg | 76.5 deg | fast_hot | met |
+| supply current, test mode off | at most 100 uA | 43.4 uA | tt | met |
+| reference current 200 us after a 10 us ramp | 0.95 to 1.05 of its operating value | 1.00 | all | met |
+| VP 200 us after a 10 us ramp | 0.95 to 1.05 of its operating value | 1.00 | all | met |
+| largest npn13G2 VCE, static | at most 1.2 V | 0.77 V | slow_cold | met |
+| largest npn13G2 VCE, during start-up | at most 1.2 V | 0.89 V | slow_cold | met |
+| stretch: error after the trim | at most 1.5 C | 1.29 C | tt sample 10 | met |
+| stretch: supply rejection at 100 kHz | at least 30 dB | 11.8 dB | slow_cold | missed |
+| model against transistors, controller bench, reset test, flow | | not built | | open in `signoff/pending` |
+
+`doc/plots/line.png` (from `make line`, schematic, tt, code 0/0 and after the trim) shows OUT and its error
+against temperature.
+
 ## Ports of gatsen_analog
 
 | port | direction | function |
@@ -60,8 +89,6 @@ nominal line.
 | 01 | VS | VS through 2 Mohm; read it with a meter of at least 1 Gohm | normal |
 | 10 | reference current | a copy of the reference current; hold ATEST at 0.5 to 2.0 V | normal |
 | 11 | follower | input | INP from ATEST, INN from OUT |
-
-RESULTS_TABLE
 
 ## Trimming a part
 
