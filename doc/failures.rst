@@ -120,6 +120,7 @@ Start-up bench stalling as the test mode switches in
    row at slow_cold and fast_hot, but at tt it stopped with 'timestep too small' at 26 us in case 12 (follower
    mode, ATEST held at VDD through 100 ohm), as VDDD rose through 0.7 V and the test mode switched in; a
    tighter abstol (10 pA) moved the stall to case 6 at tt and cases 11 and 12 at fast_hot, and at slow_cold
-   second-order Gear stalled in several cases and the KLU solver failed the operating point. A truncation-error bound of 0.7 in place of 1 ran all fourteen
-   cases at the three corners. The bench then takes 23 to 31 minutes a corner while other runs share the
+   second-order Gear stalled in several cases and the KLU solver failed the operating point. A
+   truncation-error bound of 0.7 in place of 1 ran all fourteen cases at the three corners; the bound was
+   found by trial, so a change to the circuit may need it again. The bench then takes 23 to 31 minutes a corner while other runs share the
    machine, so its run limit is 60 minutes.

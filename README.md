@@ -68,8 +68,10 @@ the row asks. "Worst" is the figure nearest its limit and "where" the corner tha
 | stretch: supply rejection at 100 kHz | at least 30 dB | 11.8 dB | slow_cold | missed |
 | model against transistors, controller bench, reset test, flow | | not built | | open in `signoff/pending` |
 
-`doc/plots/line.png` (from `make line`, schematic, tt, code 0/0 and after the trim) shows OUT and its error
-against temperature.
+`doc/plots/line.png` shows OUT and its error against temperature at tt, code 0/0 and after the trim, on the
+schematic. It was made by `make line` and committed with 8d71885, before the start-up bench's last change,
+which does not touch the trim bench; its largest trimmed error, 1.09 C, is the one that the run above gives
+at tt.
 
 ## Ports of gatsen_analog
 
