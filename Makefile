@@ -1,6 +1,6 @@
 # Gatsen build and test
 
-CELLS := gatsen_ref gatsen_sense gatsen_opamp gatsen_trim gatsen_tmux gatsen_ls
+CELLS := gatsen_ref gatsen_sense gatsen_opamp gatsen_trim gatsen_tmux gatsen_ls gatsen_sw_gain gatsen_sw_ofs
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 VENV := .venv
@@ -21,8 +21,8 @@ $(VENV)/.done: requirements.txt
 
 netlists: $(NETLISTS)
 
-# Netlist each leaf; xschem needs its user folder, which CI's empty HOME lacks
-build/spice/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
+# Netlist each leaf with the cells under it; xschem needs its user folder, which CI's empty HOME lacks
+build/spice/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
 	@mkdir -p build/spice "$(HOME)/.xschem"
 	$(XSCHEM) -o build/spice $< > build/spice/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/spice/$*.log)"; exit 1; }

@@ -1,7 +1,7 @@
 * Gatsen bench harness
 
 * Named code sets: a deck defines gain_of(slot), offset_of(slot) and mode_of(slot) and sweeps or alters vslot
-.func bit(code, k) {floor((code + 64) / pow(2, k)) - 2 * floor((code + 64) / pow(2, k + 1))}
+.func bit(code, k) {floor((code + 128) / pow(2, k)) - 2 * floor((code + 128) / pow(2, k + 1))}
 Vslot slot 0 0
 
 * One 1.2 V logic driver of ~2 kohm a pin, high at the VDDD it runs from
@@ -17,6 +17,8 @@ Bg1 dg1 0 V = v(vddd) * bit(gain_of(v(slot)), 1)
 Rg1 dg1 gain1 2k
 Bg0 dg0 0 V = v(vddd) * bit(gain_of(v(slot)), 0)
 Rg0 dg0 gain0 2k
+Bo6 do6 0 V = v(vddd) * bit(offset_of(v(slot)), 6)
+Ro6 do6 ofs6 2k
 Bo5 do5 0 V = v(vddd) * bit(offset_of(v(slot)), 5)
 Ro5 do5 ofs5 2k
 Bo4 do4 0 V = v(vddd) * bit(offset_of(v(slot)), 4)

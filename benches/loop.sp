@@ -19,7 +19,7 @@ Vtest test 0 1.0
 Rtest test atest 10k
 
 * The sensor with both loops open at probes: voltage in series, current into the load side
-XA vdd 0 vddd gain5 gain4 gain3 gain2 gain1 gain0 ofs5 ofs4 ofs3 ofs2 ofs1 ofs0 tm1 tm0 atest out outa vp vpd
+XA vdd 0 vddd gain5 gain4 gain3 gain2 gain1 gain0 ofs6 ofs5 ofs4 ofs3 ofs2 ofs1 ofs0 tm1 tm0 atest out outa vp vpd
 + gatsen_loops
 Vgain out outa dc 0 ac 0
 Igain 0 out dc 0 ac 0

@@ -14,7 +14,7 @@ Rsupply supply vdd 0.5
 Vlogic logic 0 {vddd}
 Rlogic logic vddd 10
 
-XA vdd 0 vddd gain5 gain4 gain3 gain2 gain1 gain0 ofs5 ofs4 ofs3 ofs2 ofs1 ofs0 tm1 tm0 atest out gatsen_analog
+XA vdd 0 vddd gain5 gain4 gain3 gain2 gain1 gain0 ofs6 ofs5 ofs4 ofs3 ofs2 ofs1 ofs0 tm1 tm0 atest out gatsen_analog
 
 .control
 set wr_singlescale

@@ -25,7 +25,7 @@ Rhigh atest vdd 1e12
 * (tt and fast_hot); abstol of 100 pA is below every current that the figures read
 .option maxord=1 trtol=0.7 abstol=1e-10
 
-XA vdd 0 vddd gain5 gain4 gain3 gain2 gain1 gain0 ofs5 ofs4 ofs3 ofs2 ofs1 ofs0 tm1 tm0 atest out gatsen_analog
+XA vdd 0 vddd gain5 gain4 gain3 gain2 gain1 gain0 ofs6 ofs5 ofs4 ofs3 ofs2 ofs1 ofs0 tm1 tm0 atest out gatsen_analog
 
 .control
 set wr_singlescale

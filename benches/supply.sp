@@ -2,7 +2,7 @@ Gatsen supply bench
 
 * Code pairs: 0/0 and the four extreme pairs
 .func gain_of(s) {s < 0.5 ? 0 : s < 2.5 ? 31 : -32}
-.func offset_of(s) {s < 0.5 ? 0 : s < 1.5 ? 31 : s < 2.5 ? -32 : s < 3.5 ? 31 : -32}
+.func offset_of(s) {s < 0.5 ? 0 : s < 1.5 ? 63 : s < 2.5 ? -64 : s < 3.5 ? 63 : -64}
 .func mode_of(s) {0}
 .include harness.spi
 .include ../spice/gatsen_core.spice
@@ -14,7 +14,7 @@ Rsupply supply vdd 0.5
 Vlogic logic 0 {vddd}
 Rlogic logic vddd 10
 
-XA vdd 0 vddd gain5 gain4 gain3 gain2 gain1 gain0 ofs5 ofs4 ofs3 ofs2 ofs1 ofs0 tm1 tm0 atest out gatsen_analog
+XA vdd 0 vddd gain5 gain4 gain3 gain2 gain1 gain0 ofs6 ofs5 ofs4 ofs3 ofs2 ofs1 ofs0 tm1 tm0 atest out gatsen_analog
 
 .control
 set wr_singlescale

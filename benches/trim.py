@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 from gatsen import measure, trim  # noqa: E402
 from gatsen.spice import Spice, SpiceError  # noqa: E402
 
-TRIAL_CODES = [(0, 0), (16, 0), (0, 16), (-16, -16)]
+TRIAL_CODES = [(0, 0), (16, 0), (0, 32), (-16, -32)]
 TRIM_TEMPERATURES = (0.0, 100.0)
 CHECK_TEMPERATURE = 27.0
 START = 27.0
@@ -33,20 +33,20 @@ Rlogic logic vddd 10
 * Tester pattern: the trial codes by slot, then the codes held in the fix sources
 Vslot slot 0 0
 {drivers}
-XA vdd 0 vddd gain5 gain4 gain3 gain2 gain1 gain0 ofs5 ofs4 ofs3 ofs2 ofs1 ofs0 tm1 tm0 atest out gatsen_analog
+XA vdd 0 vddd gain5 gain4 gain3 gain2 gain1 gain0 ofs6 ofs5 ofs4 ofs3 ofs2 ofs1 ofs0 tm1 tm0 atest out gatsen_analog
 .end
 """
 
 
 def bit(code, index):
-    return (code + 64) >> index & 1
+    return (code + 128) >> index & 1
 
 
 def drivers(codes):
     """One ~2 kohm logic driver a pin, following the slot while it lies on a trial code."""
     lines = []
-    for pin, source, which in (("gain", "g", 0), ("ofs", "o", 1)):
-        for index in range(6):
+    for pin, source, which, width in (("gain", "g", 0, 6), ("ofs", "o", 1, 7)):
+        for index in range(width):
             points = ", ".join(f"{slot}, {bit(pair[which], index)}" for slot, pair in enumerate(codes))
             lines += [f"V{source}fix{index} {source}fix{index} 0 0",
                       f"B{source}{index} d{source}{index} 0 V = v(slot) < {len(codes) - 0.5} ? "
@@ -74,8 +74,8 @@ def grid():
 
 def line(spice, gain_code, offset_code, vdd, vddd):
     """OUT at every whole degree for one code pair, swept down and up from 27 C."""
-    for source, code in (("g", gain_code), ("o", offset_code)):
-        for index in range(6):
+    for source, code, width in (("g", gain_code, 6), ("o", offset_code, 7)):
+        for index in range(width):
             spice.command(f"alter v{source}fix{index} dc={vddd * bit(code, index)}")
     spice.command(f"alter vslot dc={len(TRIAL_CODES)}")
     spice.command(f"dc temp {START} {LOW} {-STEP}")

@@ -20,7 +20,7 @@ the schematic until the core is drawn.
        pole near the crossover, and a large input pair makes it worse.
      - Serious
      - Lead capacitor CF from OUT to INNT in ``gatsen_trim``, input pair of about 100 um2 a side, GBW about
-       0.3 MHz. C_INN comes out at about 0.78 pF in the schematic estimate, above the plan's 0.5 pF, because every
+       0.3 MHz. C_INN comes out at about 0.79 pF in the schematic estimate, above the plan's 0.5 pF, because every
        node of the gain tree loads the tap; CF (1.3 pF) is sized for that estimate.
      - ``loop`` bench (``loop.pm_deg``) through the real trees and test mux at gain codes -32 and +31,
        -40, 27 and 125 C, every corner
@@ -62,7 +62,9 @@ the schematic until the core is drawn.
      - With two readings a temperature the fit residual is always zero, and one offset code gives rank 1.
      - Serious
      - At least three readings a temperature over at least two gain and two offset codes, paired between
-       the trim temperatures; a rank check; the residual is reported with its degrees of freedom.
+       the trim temperatures; a rank check; the residual is reported with its degrees of freedom. Readings are
+       grouped by insertion (within 2 C of a trim temperature) and fitted at their own temperatures; a code
+       pair read twice in one insertion is an error.
      - ``tests/test_trim.py``
    * - DR8
      - Mode 01 with ATEST forced to 0 V or VDD pulls the emitter node hard and reverse-biases every npn13G2.
@@ -89,7 +91,7 @@ the schematic until the core is drawn.
      - Correcting a 2 % slope with the gain code moves the 0 C intercept by 20 mV, which uses up the offset
        range.
      - Minor
-     - Offset range +-80 mV in steps of about 2.5 mV.
+     - Gain range +-8 % in steps of 0.25 %; a 7-bit offset code over +-120 mV in steps of about 1.9 mV.
      - ``trim`` bench at every corner and in every mismatch sample
    * - DR13
      - With offset-binary codes, OUT reads about 20 C off while VDDD is still down.

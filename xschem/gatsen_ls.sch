@@ -96,7 +96,8 @@ C {devices/lab_pin.sym} 820 -140 0 1 {name=l31 lab=Y}
 N 820 -200 940 -200 {lab=VDD}
 C {devices/lab_pin.sym} 940 -200 0 1 {name=l32 lab=VDD}
 T {2/0.4: output, 64 switch gates
-(0.3 pF) in a few ns} 740 -310 0 0 0.15 0.15 {}
+(0.3 pF) in a few ns; the offset LSB
+line carries twice that} 740 -310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 100 0 0 {name=M13 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 820 70 820 40 {lab=Y}
 C {devices/lab_pin.sym} 820 40 0 1 {name=l33 lab=Y}

@@ -24,11 +24,11 @@ nominal line.
 
 ```
  VDD 3.0..3.6 V                                               VDDD 1.2 V
- +------------------+ IBS  +-----------------------------+        | GAIN[5:0] OFS[5:0] TM[1:0]
+ +------------------+ IBS  +-----------------------------+        | GAIN[5:0] OFS[6:0] TM[1:0]
  | gatsen_ref       |----->| gatsen_sense                |        v
  | dVBE/R, start-up | IBO  | Q1 x1, Q2 x21, divider      |   +-----------------------------+
- +------------------+--+   | VS = emitters, VP = divider |   | gatsen_trim (12 gatsen_ls)  |
-        | IREF_T       |   +-----------------------------+   | ladder VS..VP -> INPT       |
+ +------------------+--+   | VS = emitters, VP = divider |   | gatsen_trim (13 gatsen_ls)  |
+        | IREF_T       |   +-----------------------------+   |128-tap ladder VS..VP -> INPT|
         |              |        VS |     VP | VPD           | string OUT..VSS -> INNT, CF |
         |              |           +--------+-------------->+-----------------------------+
         |              |                                          | INPT        | INNT
@@ -80,7 +80,7 @@ at tt.
 | VDD, VSS | supply | 3.0 to 3.6 V analog supply and ground |
 | VDDD | supply | 1.2 V logic supply of the code and mode pins |
 | GAIN5..GAIN0 | in, 1.2 V | gain code, two's complement, -32..31; a larger code gives a larger gain |
-| OFS5..OFS0 | in, 1.2 V | offset code, two's complement, -32..31; a larger code gives a higher OUT |
+| OFS6..OFS0 | in, 1.2 V | offset code, two's complement, -64..63; a larger code gives a higher OUT |
 | TM1, TM0 | in, 1.2 V | test mode, below |
 | ATEST | analog | test pin |
 | OUT | out | 1.00 V + 10 mV/°C, for a load of at most 20 pF and at least 1 Mohm |
@@ -94,18 +94,27 @@ at tt.
 
 ## Trimming a part
 
-The procedure is `gatsen/trim.py`. At each trim temperature (0 and 100 °C, in either order) you read OUT at
-three or more code pairs that cover at least two gain codes and two offset codes, the same pairs at both
-temperatures. The procedure fits VS + Vos and VD at each temperature through the network's ratio table
-(`gatsen/ratios.csv`), picks the codes that minimise the larger error at the two trim points, and reports the
-fit residual in mV with its degrees of freedom. A reading at any third temperature is reported as the error, in
-°C, that a two-point line cannot remove. Missing or non-finite readings, a rank below two, a temperature given
-twice and codes out of range are errors that name the reading.
+The procedure is `gatsen/trim.py`. The gain code moves the gain over about ±8 % in steps of 0.25 %, and the
+offset code moves OUT over about ±120 mV in steps of about 1.9 mV (a ladder fraction of 0.085 ± 0.075 at code 0
+and the ends); `gatsen/ratios.csv` holds the gain of every gain code (rows `gain`, -32..31) and the ladder
+fraction of every offset code (rows `fraction`, -64..63), from the drawn resistors.
+
+A part is trimmed in two insertions, at 0 and 100 °C (in either order). At each you read OUT at three or more
+code pairs that cover at least two gain codes and two offset codes, the same pairs at both insertions. The
+tester logs the chuck's measured temperature with each reading, which may lie a degree or so off the set point:
+a reading within 2 °C of a trim temperature (`--tolerance`) belongs to that insertion, and any other reading is
+a check reading. The procedure fits VS + Vos and VD through the ratio table, as straight lines in temperature
+through the two insertions, so that each reading counts at its own temperature. It then picks the codes that
+minimise the largest error against the target 1.00 V + 10 mV/°C × T at the temperatures of the trim readings,
+and reports the fit residual in mV with its degrees of freedom. A check reading is reported as the error, in °C,
+that a two-point line cannot remove. Missing or non-finite readings, a code pair read twice in one insertion, a
+code pair read at one insertion only, a rank below two, a temperature given twice and codes out of range are
+errors that name the reading.
 
     python3 -m gatsen.trim readings.csv --at 0 --at 100
 
 The CSV holds the columns `temperature_c`, `gain_code`, `offset_code` and `out_v`. The trim bench uses the four
-pairs 0/0, 16/0, 0/16 and -16/-16.
+pairs 0/0, 16/0, 0/32 and -16/-32.
 
 ## Building and testing
 
@@ -118,7 +127,7 @@ Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that fa
 | `make test` | the test command: pytest on `tests/`, then `signoff run` on every configuration in `signoff/` |
 | `make line` | the sensor at tt with code 0/0 and after the trim: a table of OUT and error, and `doc/plots/line.png` |
 | `make netlists` | netlists the xschem leaf cells into `build/spice/` |
-| `make ratios` | writes `xschem/gatsen_trim.sch` and `gatsen/ratios.csv` again from `xschem/gen_trim.py` |
+| `make ratios` | writes `xschem/gatsen_trim.sch` and `gatsen/ratios.csv` again from `xschem/gen_trim.py`, whose centres and ranges are constants at its top |
 | `.ci/run` | installs what CI needs, runs `make test`, prints `signoff/pending` and the run time |
 
 The make targets create a virtual environment in `.venv` with the Python packages of `requirements.txt`.
@@ -129,7 +138,7 @@ The machine must have xschem, ngspice with its shared library, signoff and the I
 
 | folder | contents |
 |---|---|
-| `xschem/` | the leaf cells and their symbols; `gen_trim.py` types out `gatsen_trim.sch` |
+| `xschem/` | the leaf cells and their symbols; `gen_trim.py` types out `gatsen_trim.sch` from instance arrays of the hand-drawn switch cells `gatsen_sw_gain` and `gatsen_sw_ofs` |
 | `spice/` | `gatsen_core` and `gatsen_analog`, the SPICE levels above the leaves |
 | `benches/` | the ngspice decks, the trim bench and the scripts that read their results |
 | `gatsen/` | the trim procedure, the bench measurements and the in-process ngspice used by the trim bench |

@@ -4,7 +4,9 @@ Inputs written for the project's own tests.
 
 | file | what it holds |
 |---|---|
-| ratios_linear.csv | a ratio table with a gain of 1.6 x (1 + 0.0019 code) and a ladder fraction of 0.055 + 0.0015 code, so that expected codes can be worked out by hand |
+| ratios_linear.csv | a ratio table with a gain of 1.6 x (1 + 0.0019 code), codes -32..31, and a ladder fraction of 0.1 + 0.0015 code, codes -64..63, so that expected codes can be worked out by hand |
 | readings_good.csv | trial readings at 0 and 100 C made from a known line, and one check reading at 27 C |
 | readings_missing.csv | the same with one reading at 100 C left out |
 | readings_garbled.csv | a reading whose voltage is not a number |
+| readings_chuck.csv | trial readings at codes 0/0, 16/0, 0/32 and -16/-32 taken at a chuck temperature of 100.4 C, then -0.2 C, made from the known line (codes 5/-7) at those temperatures, and one check reading at 27.3 C |
+| readings_repeated.csv | readings at -0.2 and 100.4 C in which the insertion near 0 C reads codes 16/0 twice, the second time at 0.3 C |
