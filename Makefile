@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all netlists venv test pytest signoff line ratios clean
+.PHONY: all netlists venv test pytest signoff line ratios psrr-paths clean
 
 all: netlists
 
@@ -46,6 +46,10 @@ test: pytest signoff
 line: netlists venv
 	signoff sim signoff/gatsen.toml trim --corner tt --samples 0
 	$(PYTHON) benches/plot_line.py build/signoff/gatsen.sim.trim/spec/trim/tt/line.csv doc/plots/line.png
+
+# Supply rejection of each block alone, at the corner of the worst whole-sensor figure
+psrr-paths: netlists venv
+	signoff sim signoff/gatsen.toml psrr_paths --corner slow_cold -j 1
 
 clean:
 	rm -rf build

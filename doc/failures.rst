@@ -47,6 +47,40 @@ No headroom at 3.0 V and 125 C
    to 0.43 V and VS moved by 1.3 mV with the supply. A weak-inversion mirror (40/5) and 16/1 cascodes restore
    0.2 V of margin and a 0.2 mV move.
 
+Trim range covering only part of the population
+   Q1 was one npn13G2, and the kit draws one 10 % emitter-area factor for each instance, so the Q1:Q2 ratio alone
+   moved the untrimmed intercept by about 62 mV and the slope by 2.4 % (1 sigma), and 5 of 20 fixed-seed samples
+   put both codes on their rail at +31. Q1 is now four instances and Q2 84, which halves the ratio's sigma to
+   5.1 %. In 40 samples at tt (scratch deck, code 0/0, OUT at 0 and 100 C) the ideal loop gain then spread by
+   1.4 % and the ideal ladder fraction by 0.013 (22 mV at OUT), both 1 sigma. The offset code became 7 bits, so
+   that its range covers more than 4 sigma in steps of about 2 mV, and the gain range grew to 8 %. The larger Q2
+   array also lowered VBE2 by Vt ln 4, so a became 15.5 and b 5.5 to keep the nominal codes near 0.
+
+Cascode bias PMOS near saturation at 3.0 V and 125 C
+   XMPB kept 0.154 V against a saturation voltage of 0.164 V at ss, 3.0 V and 125 C. Its drain voltage is
+   VDD - VS - VCE - VGS(cascode), so the cascodes and their bias diode MB were widened from 16/1 to 96/1, which
+   lowers the cascode VGS by about 60 mV in weak inversion. XMPB now keeps 0.14 V over saturation there, and VCE
+   stays at 0.49 V.
+
+Supply rejection at 100 kHz
+   The whole sensor rejected the supply by only 11.8 dB at 100 kHz (slow_cold). The supply path bench
+   (benches/psrr_paths.sp, make psrr-paths), which feeds the small signal to one block's supply at a time, gave
+   11.8 dB for the sensing cell at slow_cold and -40 C, against 45.5 dB for the op amp, 44.7 dB for the reference,
+   38.8 dB for the trim network and 57.7 dB for the test mux. The Miller capacitor from X to VPD carried the
+   ripple: X must follow VDD to hold the feed PMOS's current, and the capacitor then couples X onto VP. The
+   attempts, each on the cell's loop at ss, 3.0 V and -40 C (scratch deck, code 0/0):
+
+   1. A capacitor from X to VDD (9 pF, 15 pF) next to the Miller capacitor left the rejection at 12.4 dB.
+   2. The capacitor moved to the source of a PMOS cascode added under the mirror output: 80 degrees of margin,
+      but 12.5 dB, because that node follows VDD too.
+   3. The capacitor moved to C2, the source of the Q2 cascode: 34.6 dB, but the cell loop's margin fell to 33
+      degrees. The cascode gates follow E, so C2 follows VS, and the capacitor fed VS straight to VPD. A 20 kohm
+      resistor in series with it gave 41 degrees.
+   4. With the cascode gates fed through a 300 kohm, 2 pF low-pass (RG, CG), the compensation through C2 gives 85
+      to 90 degrees of cell-loop margin and 33.7 to 35.9 dB over the corners. The path bench now gives 41.9 dB
+      for the cell, so the trim network (34.9 to 38.2 dB) sets the whole figure, and the supply rejection bench
+      gives at least 33.4 dB at slow_cold.
+
 VD not flat
    With b = 6, VD rose by 0.23 mV/K. b = 5 (R_A of eight units) keeps it under 0.1 mV/K.
 

@@ -8,8 +8,8 @@ T {gatsen_sense: PTAT-minus-VBE sensing cell} -1400 -760 0 0 0.5 0.5 {}
 T {VS = a*dVBE - VBE2, VP = (a + b)*dVBE with a = RC/RB = 15.5 and b = (RA + RB)/RB = 5.5.
 The loop forces IC1 = IC2, so B1 - B2 = dVBE of Q1 (4 units) against Q2 (84 units).
 VPD (feed drain) and VP (divider top) are joined one level up, where the loop can be broken.
-Q2 runs at about 0.14 uA a unit, where VBE2 (0.46 V at 125 C to 0.71 V at -40 C) lies below
-the npn13G2 model's stated VBE range of 0.65 to 0.96 V, so the model is extrapolated there.
+Q2 runs at about 35 nA a unit, where VBE2 lies below the npn13G2 model's stated VBE range of
+0.65 to 0.96 V over most of the temperature range, so the model is extrapolated there.
 Junction areas: as, ad, ps and pd are left at 0, so the kit's sg13_hv subcircuits compute them
 from w and ng. Wire loads are cparasitic estimates, 5 f local, 10 to 20 f for long nets.} -1400 -720 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -1400 -520 0 0 {name=p1 lab=VDD}
@@ -93,8 +93,9 @@ C {devices/lab_pin.sym} -380 270 0 1 {name=l38 lab=VCAS}
 C {devices/lab_pin.sym} -380 300 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} -380 330 0 1 {name=l40 lab=NB}
 C {devices/lab_pin.sym} -420 300 0 0 {name=l41 lab=VCAS}
-T {16/1 ng=2: VCAS = E + VBE3 + VGS,
-so VCE = 0.48 V (125 C) to 0.75 V (-40 C)} -320 250 0 0 0.2 0.2 {}
+T {96/1 ng=12: VCAS = E + VBE3 + VGS, wide so that
+XMPB keeps 0.14 V over saturation at ss, 3.0 V, 125 C;
+VCE = 0.49 V (125 C) to 0.74 V (-40 C)} -320 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -400 500 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} -380 470 0 1 {name=l42 lab=NB}
 C {devices/lab_pin.sym} -420 500 0 0 {name=l43 lab=NB}
@@ -125,22 +126,25 @@ C {devices/lab_pin.sym} 580 -300 0 0 {name=l57 lab=X}
 T {80/2 ng=8: feeds the divider, 7 uA,
 gm 95 uS keeps the output pole high} 520 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 -300 0 0 {name=CC model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 -330 0 1 {name=l58 lab=X}
-C {devices/lab_pin.sym} 800 -270 0 1 {name=l59 lab=VPD}
-T {30x30 (1.35 pF): Miller, crossover
-0.6 MHz, PM 80 deg; top plate on X} 860 -320 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 800 -330 0 1 {name=l58 lab=VPD}
+C {devices/lab_pin.sym} 800 -270 0 1 {name=l59 lab=C2}
+T {30x30 (1.35 pF): compensation through the
+Q2 cascode source (C2), not X, so that X
+follows VDD at high frequency and MF does
+not pass supply ripple to VP; bottom plate
+on the low-impedance C2} 860 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=MC1 l=1u w=96u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l60 lab=VSS}
-C {devices/lab_pin.sym} -20 -100 0 0 {name=l61 lab=VCAS}
+C {devices/lab_pin.sym} -20 -100 0 0 {name=l61 lab=VCASF}
 N 20 -70 20 70 {lab=C1}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l62 lab=C1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -100 0 0 {name=MC2 l=1u w=96u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -100 0 1 {name=l63 lab=VSS}
-C {devices/lab_pin.sym} 280 -100 0 0 {name=l64 lab=VCAS}
+C {devices/lab_pin.sym} 280 -100 0 0 {name=l64 lab=VCASF}
 N 320 -70 320 70 {lab=C2}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l65 lab=C2}
-T {16/1 ng=2: collector cascodes,
-weak inversion, VGS 0.95 V with body effect} 360 -120 0 0 0.2 0.2 {}
+T {96/1 ng=12: collector cascodes,
+weak inversion, matched to MB} 360 -120 0 0 0.2 0.2 {}
 T {pair} -40 180 0 0 0.4 0.4 {}
 C {sg13g2_pr/npn13G2.sym} 0 100 0 0 {name=Q1[3:0] model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l66 lab=B1}
@@ -175,6 +179,18 @@ C {devices/lab_pin.sym} 2200 130 0 1 {name=l117 lab=DC[29:0],VSS}
 T {9 units} 2260 -310 0 0 0.2 0.2 {}
 T {2 units} 2260 -110 0 0 0.2 0.2 {}
 T {31 units} 2260 90 0 0 0.2 0.2 {}
+T {cascode gate filter} -40 -620 0 0 0.4 0.4 {}
+C {sg13g2_pr/rppd.sym} 0 -540 0 0 {name=RG[9:0] w=0.5u l=58.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 -570 0 1 {name=l147 lab=VCAS,DG[8:0]}
+C {devices/lab_pin.sym} 0 -510 0 1 {name=l148 lab=DG[8:0],VCASF}
+T {10 x 30 k: the cascode gates follow E at DC
+but not at the loop's crossover, because
+through C2 and CC they would feed VS
+straight to VPD (PM 33 deg without it)} 60 -600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 -540 0 0 {name=CG model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 -570 0 1 {name=l149 lab=VCASF}
+C {devices/lab_pin.sym} 300 -510 0 1 {name=l150 lab=VSS}
+T {36x36 (2 pF): 270 kHz with RG} 360 -550 0 0 0.2 0.2 {}
 T {wire loads} -1240 660 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cpara.sym} -1200 800 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} -1200 770 0 1 {name=l117 lab=X}

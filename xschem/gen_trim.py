@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Trim network schematic generator.
-
-Types out xschem/gatsen_trim.sch: the feedback string with its gain tree, the offset ladder with its offset
-tree, the level shifters and the lead capacitor, as instance arrays on bus-named nets. The switches are the
-hand-drawn cells gatsen_sw_gain and gatsen_sw_ofs. With --csv it writes the ratio table that the trim
-procedure reads (gatsen/ratios.csv). `make ratios` runs both.
-"""
+"""Trim network schematic generator"""
 
 import argparse
 import math
@@ -15,12 +9,12 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 
-# Design centres and trim ranges. The final values come from a measured mismatch run: change them here and
-# run `make ratios`, which writes gatsen_trim.sch and gatsen/ratios.csv again.
-GAIN_CENTRE = 1.60      # loop gain at gain code 0
+# Design centres and trim ranges, from the mismatch run recorded in doc/mismatch.rst; after a change, run
+# `make ratios`, which writes gatsen_trim.sch and gatsen/ratios.csv again
+GAIN_CENTRE = 1.660     # loop gain at gain code 0
 GAIN_RANGE = 0.08       # relative move of the tap fraction at gain code -32 (a step of 0.25 %)
 GAIN_BITS = 6           # two's complement, -32..31
-OFFSET_CENTRE = 0.085   # ladder fraction at offset code 0
+OFFSET_CENTRE = 0.086   # ladder fraction at offset code 0
 OFFSET_RANGE = 0.075    # ladder fraction move at offset code -64: about 120 mV at OUT for VD 1.02 V and G 1.6
 OFFSET_BITS = 7         # two's complement, -64..63; a step of about 1.9 mV at OUT
 STRING_TOTAL = 1.0e6    # feedback string, OUT to VSS
