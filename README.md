@@ -5,13 +5,14 @@ OUT = 1.00 V + 10 mV/°C from -40 to 125 °C (0.60 V to 2.25 V), and the chip's 
 foldback and shutdown. A production tester trims it at 0 and 100 °C through a built-in test mode. The analog
 part runs from VDD = 3.0 to 3.6 V on sg13_hv devices, and its trim and mode pins are 1.2 V logic from VDDD.
 
-The sensing cell is a PTAT-minus-VBE cell closed into a loop. Two npn13G2 at an emitter ratio of 21 (Q1 one
-unit, Q2 twenty-one) share an emitter node VS. A divider R_A, R_B, R_C from VP carries the pair's bases, and the
+The sensing cell is a PTAT-minus-VBE cell closed into a loop. Two npn13G2 groups at an emitter ratio of 21 (Q1
+of four units, Q2 of 84, each unit its own instance so that the kit's per-instance area mismatch averages out)
+share an emitter node VS. A divider R_A, R_B, R_C from VP carries the pair's bases, and the
 loop forces equal collector currents, so that dVBE appears across R_B. With a = R_C/R_B and b = (R_A+R_B)/R_B,
 
     VS = a·dVBE − VBE2        VP = (a+b)·dVBE        VD = VP − VS = VBE2 + b·dVBE
 
-The design uses a = 16.5 and b = 5, which makes VD nearly flat over temperature. A non-inverting stage with a
+The design uses a = 15.5 and b = 5.5, which makes VD nearly flat over temperature. A non-inverting stage with a
 trimmed feedback string then gives
 
     OUT = G_g · (VS + Vos + f_o · VD)
@@ -26,7 +27,7 @@ nominal line.
  VDD 3.0..3.6 V                                               VDDD 1.2 V
  +------------------+ IBS  +-----------------------------+        | GAIN[5:0] OFS[6:0] TM[1:0]
  | gatsen_ref       |----->| gatsen_sense                |        v
- | dVBE/R, start-up | IBO  | Q1 x1, Q2 x21, divider      |   +-----------------------------+
+ | dVBE/R, start-up | IBO  | Q1 x4, Q2 x84, divider      |   +-----------------------------+
  +------------------+--+   | VS = emitters, VP = divider |   | gatsen_trim (13 gatsen_ls)  |
         | IREF_T       |   +-----------------------------+   |128-tap ladder VS..VP -> INPT|
         |              |        VS |     VP | VPD           | string OUT..VSS -> INNT, CF |
@@ -95,7 +96,7 @@ at tt.
 ## Trimming a part
 
 The procedure is `gatsen/trim.py`. The gain code moves the gain over about ±8 % in steps of 0.25 %, and the
-offset code moves OUT over about ±120 mV in steps of about 1.9 mV (a ladder fraction of 0.085 ± 0.075 at code 0
+offset code moves OUT over about ±120 mV in steps of about 1.9 mV (a ladder fraction of 0.086 ± 0.075 at code 0
 and the ends); `gatsen/ratios.csv` holds the gain of every gain code (rows `gain`, -32..31) and the ladder
 fraction of every offset code (rows `fraction`, -64..63), from the drawn resistors.
 
