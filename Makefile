@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all netlists venv test pytest signoff line ratios clean
+.PHONY: all netlists venv test pytest signoff line ratios crossings clean
 
 all: netlists
 
@@ -46,6 +46,11 @@ test: pytest signoff
 line: netlists venv
 	signoff sim signoff/gatsen.toml trim --corner tt --samples 0
 	$(PYTHON) benches/plot_line.py build/signoff/gatsen.sim.trim/spec/trim/tt/line.csv doc/plots/line.png
+
+# Run every bench once at the crossings of the ranges, outside CI, and write doc/crossings.rst;
+# CROSSINGS and BENCHES, with commas, pick some of them
+crossings: netlists venv
+	$(PYTHON) benches/crossings.py $(if $(CROSSINGS),--corners $(CROSSINGS)) $(if $(BENCHES),--benches $(BENCHES))
 
 clean:
 	rm -rf build

@@ -8,10 +8,10 @@ Gatsen loop bench
 .include ../spice/gatsen_core.spice
 .include ../spice/gatsen_analog.spice
 
-* Supplies
-Vsupply supply 0 {vdd}
+* Supplies, with a 10 us ramp from 0 V for the running state
+Vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
 Rsupply supply vdd 0.5
-Vlogic logic 0 {vddd}
+Vlogic logic 0 dc {vddd} pwl(0 0 10u {vddd})
 Rlogic logic vddd 10
 
 * Tester source on ATEST for the follower
@@ -25,6 +25,9 @@ Vgain out outa dc 0 ac 0
 Igain 0 out dc 0 ac 0
 Vcell vp vpd dc 0 ac 0
 Icell 0 vp dc 0 ac 0
+
+* Running state
+.include running.spi
 
 .control
 set wr_singlescale

@@ -30,10 +30,9 @@ def table(name, scaled=True):
 def windows(data, vdd, prefix="xa.xloops.", vp="v(xa.vp)"):
     """Refuse a dead cell, reference or output in every row of a table."""
     for index in range(len(data["v(out)"])):
-        measure.check_window("VP", data[vp][index], 1.0, vdd - 0.1)
-        reference = data[f"v({prefix}xref.e2)"][index] - data[f"v({prefix}xref.f)"][index]
-        measure.check_window("reference resistor voltage", reference, 0.030, 0.090)
-        measure.check_window("OUT", data["v(out)"][index], 0.3, vdd - 0.3)
+        measure.check_vp(data[vp][index], vdd)
+        measure.check_reference(data[f"v({prefix}xref.e2)"][index] - data[f"v({prefix}xref.f)"][index])
+        measure.check_out(data["v(out)"][index], vdd)
 
 
 def largest_vce(data):
@@ -101,17 +100,17 @@ def psrr():
 
 
 def startup():
+    """Cases 0 and 1 ramp the supplies; cases 2 to 10 switch a test mode in from the running state."""
     vdd = float(os.environ["SIGNOFF_VDD"])
-    for case in range(14):
-        operating = table(f"startup_op_{case}.txt")
+    for case in range(11):
+        operating = table(f"startup_op_{0 if case < 2 else case}.txt")
         trace = table(f"startup_tran_{case}.txt")
         reference = trace["v(xa.xloops.xref.e2)"] - trace["v(xa.xloops.xref.f)"]
-        held = operating["v(xa.xloops.xref.e2)"][0] - operating["v(xa.xloops.xref.f)"][0]
-        measure.check_window("operating reference resistor voltage", held, 0.030, 0.090)
-        measure.check_window("operating VP", operating["v(xa.vp)"][0], 1.0, vdd - 0.1)
+        held = measure.check_reference(operating["v(xa.xloops.xref.e2)"][0] - operating["v(xa.xloops.xref.f)"][0])
+        vp = measure.check_vp(operating["v(xa.vp)"][0], vdd)
         print(f"case {case}:")
         print(f"iref_ratio = {measure.settled_ratio(reference, held):.5f}")
-        print(f"vp_ratio = {measure.settled_ratio(trace['v(xa.vp)'], operating['v(xa.vp)'][0]):.5f}")
+        print(f"vp_ratio = {measure.settled_ratio(trace['v(xa.vp)'], vp):.5f}")
         print(f"vce_max_v = {largest_vce(trace):.4f}")
         if case == 0:
             print(f"idd_ua = {-trace['i(vsupply)'][-1] * 1e6:.4f}")

@@ -8,13 +8,16 @@ Gatsen supply bench
 .include ../spice/gatsen_core.spice
 .include ../spice/gatsen_analog.spice
 
-* Supplies
-Vsupply supply 0 {vdd}
+* Supplies, with a 10 us ramp from 0 V for the running state
+Vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
 Rsupply supply vdd 0.5
-Vlogic logic 0 {vddd}
+Vlogic logic 0 dc {vddd} pwl(0 0 10u {vddd})
 Rlogic logic vddd 10
 
 XA vdd 0 vddd gain5 gain4 gain3 gain2 gain1 gain0 ofs5 ofs4 ofs3 ofs2 ofs1 ofs0 tm1 tm0 atest out gatsen_analog
+
+* Running state
+.include running.spi
 
 .control
 set wr_singlescale

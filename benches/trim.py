@@ -18,6 +18,7 @@ START = 27.0
 STEP = 1.0
 LOW, HIGH = -40.0, 125.0
 REFERENCE = ("v(xa.xloops.xref.e2)", "v(xa.xloops.xref.f)")
+RUNNING_NODES = ("xa.vp", "xa.xloops.xref.e2", "xa.xloops.xref.f")
 
 DECK = """Gatsen trim bench
 .include {header}
@@ -25,9 +26,9 @@ DECK = """Gatsen trim bench
 .include {root}/benches/load.spi
 .include {root}/spice/gatsen_core.spice
 .include {root}/spice/gatsen_analog.spice
-Vsupply supply 0 {{vdd}}
+Vsupply supply 0 dc {{vdd}} pwl(0 0 10u {{vdd}})
 Rsupply supply vdd 0.5
-Vlogic logic 0 {{vddd}}
+Vlogic logic 0 dc {{vddd}} pwl(0 0 10u {{vddd}})
 Rlogic logic vddd 10
 
 * Tester pattern: the trial codes by slot, then the codes held in the fix sources
@@ -61,9 +62,9 @@ def windows(spice, vdd):
     vp, out = spice.vector("v(xa.vp)"), spice.vector("v(out)")
     high, low = spice.vector(REFERENCE[0]), spice.vector(REFERENCE[1])
     for index in range(len(out)):
-        measure.check_window("VP", vp[index], 1.0, vdd - 0.1)
-        measure.check_window("reference resistor voltage", high[index] - low[index], 0.030, 0.090)
-        measure.check_window("OUT", out[index], 0.3, vdd - 0.3)
+        measure.check_vp(vp[index], vdd)
+        measure.check_reference(high[index] - low[index])
+        measure.check_out(out[index], vdd)
     return out
 
 
@@ -98,12 +99,17 @@ def main():
     spice = Spice(folder / "ngspice.log")
     spice.command(f"source {deck}")
 
-    # Solve once at 27 C, then load again with that solution as the starting point of every sweep
-    spice.command("op")
-    measure.check_window("VP", spice.vector("v(xa.vp)")[0], 1.0, vdd - 0.1)
+    # Ramp the supplies from 0 V at 27 C, then load again with the state reached as nodesets for every sweep
+    # Ramp as the start-up bench does, because the default integration stalls as the npn13G2 leave zero current
+    spice.command(f"option temp={START} maxord=1 trtol=0.7 abstol=1e-10 reltol=1e-3")
+    spice.command("tran 1u 40u uic")
+    # Nodeset only the nodes that the windows read, because ngspice applies nodesets again at each restart of a sweep
     nodes = spice.node_voltages()
+    missing = [name for name in RUNNING_NODES if name not in nodes]
+    if missing:
+        raise SpiceError(f"the ramp left no voltage for {', '.join(missing)}")
     start = folder / "nodeset.spi"
-    start.write_text("".join(f".nodeset v({name})={value:.6g}\n" for name, value in sorted(nodes.items())))
+    start.write_text("".join(f".nodeset v({name})={nodes[name]:.6g}\n" for name in RUNNING_NODES))
     deck.write_text(deck.read_text().replace(".end\n", f".include {start}\n.end\n"))
     spice.command(f"source {deck}")
 

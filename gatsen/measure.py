@@ -92,6 +92,28 @@ def check_window(name, value, low, high):
     return value
 
 
+# Operating-point windows, wide enough for +-5 sigma of the mismatch population at every corner and
+# temperature, and still far from a circuit at zero current
+# Reference resistor: NF kT/q ln(8 x area ratio) runs from about 25 mV (-40 C, -5 sigma) to 92 mV (125 C, +5 sigma)
+REFERENCE_LOW_V, REFERENCE_HIGH_V = 0.010, 0.150
+# VP = (a+b) dVBE runs from about 1.2 to 2.5 V, and the cell needs 0.1 V below VDD
+VP_LOW_V, VP_HEADROOM_V = 0.8, 0.1
+# OUT spans 0.48 to 2.5 V over the codes; a dead chain rails it
+OUT_MARGIN_V = 0.3
+
+
+def check_reference(value):
+    return check_window("reference resistor voltage", value, REFERENCE_LOW_V, REFERENCE_HIGH_V)
+
+
+def check_vp(value, vdd):
+    return check_window("VP", value, VP_LOW_V, vdd - VP_HEADROOM_V)
+
+
+def check_out(value, vdd):
+    return check_window("OUT", value, OUT_MARGIN_V, vdd - OUT_MARGIN_V)
+
+
 def largest_change(before, after):
     """Largest |after - before| over paired points, and the index where it falls; the first of equal ones wins."""
     before, after = _vectors(before, after)

@@ -119,11 +119,23 @@ Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that fa
 | `make line` | the sensor at tt with code 0/0 and after the trim: a table of OUT and error, and `doc/plots/line.png` |
 | `make netlists` | netlists the xschem leaf cells into `build/spice/` |
 | `make ratios` | writes `xschem/gatsen_trim.sch` and `gatsen/ratios.csv` again from `xschem/gen_trim.py` |
-| `.ci/run` | installs what CI needs, runs `make test`, prints `signoff/pending` and the run time |
+| `make crossings` | runs every bench once at the crossings that the corners do not name and writes `doc/crossings.rst`; outside CI |
+| `.ci/run` | installs what CI needs, runs `make test`, prints `signoff/pending`, each bench's minutes and the run time |
 
 The make targets create a virtual environment in `.venv` with the Python packages of `requirements.txt`.
 The machine must have xschem, ngspice with its shared library, signoff and the IHP SG13G2 kit under
 `$PDK_ROOT`.
+
+The crossings are process sf and fs, each at 3.0 and 3.6 V and at -40 and 125 C, ss at 3.6 V and 125 C,
+and ff at 3.0 V and -40 C. `make crossings CROSSINGS=sf_3v0_125c BENCHES=trim` runs a part of them, and
+`doc/crossings.rst` then says which part was run.
+
+Every bench starts from a running state that it makes itself. It ramps both supplies from 0 V in 10 us
+through their source resistances, then loads its circuit again with the state reached as nodesets on VP
+and the ends of the reference resistor (`benches/running.spi`, and the same steps in `benches/trim.py`).
+Its figures come from its own DC, AC, noise or transient analyses after that. Before a figure is printed,
+every operating point is held to windows (`gatsen/measure.py`) that refuse a circuit at zero current
+and hold the mismatch population.
 
 ## Where things are
 
@@ -135,4 +147,4 @@ The machine must have xschem, ngspice with its shared library, signoff and the I
 | `gatsen/` | the trim procedure, the bench measurements and the in-process ngspice used by the trim bench |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | pytest tests; `tests/cases/` holds the inputs they use |
-| `doc/` | the design review, the design failures and the plots |
+| `doc/` | the design review, the design failures, the crossing runs and the plots |
