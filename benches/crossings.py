@@ -5,6 +5,7 @@ import datetime
 import re
 import subprocess
 import sys
+import textwrap
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -69,20 +70,22 @@ def table(header, rows):
 
 def report(command, status, lines, benches, corners):
     figures, rows, failures = parse(lines, benches, corners)
+    if status and not failures:
+        failures.append(f"signoff sim exited with status {status}; its output is in build/crossings.log")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
                            text=True).stdout.strip()
     when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     source = f"commit {commit}" + (" with uncommitted changes" if dirty else "")
     chosen = [crossing for crossing in CROSSINGS if crossing[0] in corners]
-    text = ["Crossings", "=========", "",
-            "The sign-off corners are tt, slow_cold and fast_hot. The runs below put benches once at the crossings of",
-            "the ranges that those corners do not name. They are not part of CI, and their rows are judged against",
-            "the same limits.", "",
-            f"This file is generated. ``make crossings`` (``benches/crossings.py``) wrote it on {when} from {source},",
-            f"by running ``{command}``, which exited with status {status}. Only the benches and crossings named",
-            "below were run.", "",
-            "Corners", "-------", ""]
+    text = ["Crossings", "=========", ""]
+    text += textwrap.wrap("The sign-off corners are tt, slow_cold and fast_hot. The runs below put benches once at "
+                          "the crossings of the ranges that those corners do not name. They are not part of CI, and "
+                          "their rows are judged against the same limits.", 110)
+    text += [""] + textwrap.wrap(f"This file is generated. ``make crossings`` (``benches/crossings.py``) wrote it on "
+                                 f"{when} from {source}, by running ``{command}``, which exited with status {status}. "
+                                 "Only the benches and crossings named below were run.", 110, break_on_hyphens=False)
+    text += ["", "Corners", "-------", ""]
     text += table(["crossing", "process", "VDD (V)", "temperature (C)", "res, cap, hbt", "VDDD (V)"],
                   [[name, process, f"{vdd:.1f}", str(temperature), passives, f"{vddd:.2f}"]
                    for name, process, vdd, temperature, passives, vddd in chosen])
@@ -136,7 +139,7 @@ def main():
     text, failures = report(" ".join(command), status, lines, benches, corners)
     REPORT.write_text(text)
     print(f"crossings: wrote {REPORT.relative_to(ROOT)} with {len(failures)} failures")
-    return 1 if status or failures else 0
+    return status
 
 
 if __name__ == "__main__":

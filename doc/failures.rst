@@ -122,5 +122,48 @@ Start-up bench stalling as the test mode switches in
    tighter abstol (10 pA) moved the stall to case 6 at tt and cases 11 and 12 at fast_hot, and at slow_cold
    second-order Gear stalled in several cases and the KLU solver failed the operating point. A
    truncation-error bound of 0.7 in place of 1 ran all fourteen cases at the three corners; the bound was
-   found by trial, so a change to the circuit may need it again. The bench then takes 23 to 31 minutes a corner while other runs share the
-   machine, so its run limit is 60 minutes.
+   found by trial, so a change to the circuit may need it again. The bench then took 23 to 31 minutes a
+   corner while other runs shared the machine, and CI took 49 minutes.
+
+Start-up bench too slow for CI
+   Fourteen supply ramps of 210 to 230 us made the start-up bench the longest part of CI (DR18). Only the two
+   supply orders need a ramp now. The nine test-mode cases are switched in through the pin drivers from the
+   running state that the VDD-first ramp reaches, each in an 11 us transient, and each operating value comes
+   from a DC solution that starts from that state. The ramps keep backward Euler, the bound of 0.7 and an
+   abstol of 100 pA: with the default bound the VDD-first ramp stopped with 'timestep too small' at 2.6 us
+   at tt.
+
+Benches
+-------
+
+Operating points from zero current
+   The review of the first cut saw the trim bench's first operating point fail at sf and 3.0 V with NaN from
+   the self-heating of the reference's npn13G2 at zero current (DR17). Here the old trim bench still met its
+   rows at sf, 3.0 V, at -40 and 125 C with typical passives and at 125 C with wcs and bcs passives, so the
+   failure was not seen again. Every bench now ramps both supplies from 0 V in 10 us through their source
+   resistances, runs 40 us, and loads its circuit again with the state reached as nodesets. The figures at
+   tt are those of the old benches.
+
+Ramp to the running state stalling
+   In second-order Gear the ramp stopped with 'timestep too small' at 2.5 us at sf, 3.0 V and 125 C, with NaN
+   from a sensing-cell npn13G2. Backward Euler with the default truncation-error bound ran it there, but
+   stalled at 0.3 us in the supply rejection bench at tt (gain code +31). The ramp now uses the start-up
+   bench's settings, which ran every bench at tt, slow_cold and fast_hot and at the crossings named in
+   ``doc/crossings.rst``.
+
+Nodesets on every node
+   The supply bench loaded again with a nodeset on each of its 856 nodes gave the old figures but took 17.5
+   minutes at tt in place of 5.0. ngspice applies nodesets again at each restart of a sweep (a new code pair
+   or a failed temperature step), where the 27 C values are wrong, so Newton fails and gmin stepping pulls
+   against every nodeset: 25 gmin steppings ran where the old bench needed 3. At sf, 3.0 V and 125 C even
+   nodesets at the exact solution did not let the first Newton solve converge. Nodesets on VP and on the two
+   ends of the reference resistor, the nodes that the windows read, still steer each restart to the running
+   state and brought the supply bench to 6.6 minutes at tt.
+
+Windows that refused a working die
+   One mismatch sample of the review gave 90.1 mV across the reference resistor near 125 C, outside the 30 to
+   90 mV window, and its bench stopped (DR22). The kit draws one area factor a npn13G2 instance with a 10 %
+   sigma, so the reference (one instance against eight) spreads from about 25 mV at -40 C to about 92 mV at
+   125 C over +-5 sigma, and VP from about 1.2 to 2.5 V. The windows are now 10 to 150 mV and 0.8 V to
+   VDD - 0.1 V, which a circuit at zero current still misses by far. ``tests/test_windows.py`` holds both
+   population ends and the zero-current values to them.

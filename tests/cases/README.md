@@ -8,3 +8,4 @@ Inputs written for the project's own tests.
 | readings_good.csv | trial readings at 0 and 100 C made from a known line, and one check reading at 27 C |
 | readings_missing.csv | the same with one reading at 100 C left out |
 | readings_garbled.csv | a reading whose voltage is not a number |
+| crossings_sim.log | the output of a crossing run: figure lines of two benches, a failed run, two met rows and one row not measured |
