@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all netlists venv test pytest signoff line ratios psrr-paths clean
+.PHONY: all netlists venv test pytest signoff line ratios psrr-paths crossings clean
 
 all: netlists
 
@@ -50,6 +50,11 @@ line: netlists venv
 # Supply rejection of each block alone, at the corner of the worst whole-sensor figure
 psrr-paths: netlists venv
 	signoff sim signoff/gatsen.toml psrr_paths --corner slow_cold -j 1
+
+# Run every bench once at the crossings of the ranges, outside CI, and write doc/crossings.rst;
+# CROSSINGS and BENCHES, with commas, pick some of them
+crossings: netlists venv
+	$(PYTHON) benches/crossings.py $(if $(CROSSINGS),--corners $(CROSSINGS)) $(if $(BENCHES),--benches $(BENCHES))
 
 clean:
 	rm -rf build
