@@ -13,9 +13,9 @@ from gatsen.spice import Spice, SpiceError  # noqa: E402
 
 TRIAL_CODES = [(0, 0), (16, 0), (0, 32), (-16, -32)]
 TRIM_TEMPERATURES = (0.0, 100.0)
-CHECK_TEMPERATURE = 27.0
-START = 27.0
-STEP = 1.0
+CHECK_TEMPERATURE = 25.0
+START = 25.0
+STEP = 5.0
 LOW, HIGH = -40.0, 125.0
 REFERENCE = ("v(xa.xloops.xref.e2)", "v(xa.xloops.xref.f)")
 RUNNING_NODES = ("xa.vp", "xa.xloops.xref.e2", "xa.xloops.xref.f")
@@ -69,12 +69,12 @@ def windows(spice, vdd):
 
 
 def grid():
-    """Every whole degree from -40 to 125 C."""
+    """Every 5 C from -40 to 125 C."""
     return [LOW + STEP * index for index in range(int(round((HIGH - LOW) / STEP)) + 1)]
 
 
 def line(spice, gain_code, offset_code, vdd, vddd):
-    """OUT at every whole degree for one code pair, swept down and up from 27 C."""
+    """OUT on the grid for one code pair, swept down and up from 25 C."""
     for source, code, width in (("g", gain_code, 6), ("o", offset_code, 7)):
         for index in range(width):
             spice.command(f"alter v{source}fix{index} dc={vddd * bit(code, index)}")
@@ -99,7 +99,7 @@ def main():
     spice = Spice(folder / "ngspice.log")
     spice.command(f"source {deck}")
 
-    # Ramp the supplies from 0 V at 27 C, then load again with the state reached as nodesets for every sweep
+    # Ramp the supplies from 0 V at 25 C, then load again with the state reached as nodesets for every sweep
     # Ramp as the start-up bench does, because the default integration stalls as the npn13G2 leave zero current
     spice.command(f"option temp={START} maxord=1 trtol=0.7 abstol=1e-10 reltol=1e-3")
     spice.command("tran 1u 40u uic")
@@ -113,7 +113,7 @@ def main():
     deck.write_text(deck.read_text().replace(".end\n", f".include {start}\n.end\n"))
     spice.command(f"source {deck}")
 
-    # Take the trial readings, sweeping out from 27 C
+    # Take the trial readings, sweeping out from 25 C
     readings = []
     for temperature in TRIM_TEMPERATURES:
         spice.command(f"dc vslot 0 {len(TRIAL_CODES) - 1} 1 temp {START} {temperature} {temperature - START}")
@@ -143,8 +143,6 @@ def main():
         writer = csv.writer(handle)
         writer.writerow(["temperature_c", "out_code0_v", "error_code0_c", "out_trimmed_v", "error_trimmed_c"])
         for temperature, raw, fixed in zip(temperatures, untrimmed, trimmed):
-            if temperature % 5:
-                continue
             target = trim.target_v(temperature)
             writer.writerow([f"{temperature:g}", f"{raw:.6f}", f"{(raw - target) / trim.SLOPE_V_PER_C:.4f}",
                              f"{fixed:.6f}", f"{(fixed - target) / trim.SLOPE_V_PER_C:.4f}"])
