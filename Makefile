@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all netlists venv test pytest signoff line ratios psrr-paths crossings clean
+.PHONY: all netlists venv test pytest signoff line ratios psrr-paths crossings headroom clean
 
 all: netlists
 
@@ -55,6 +55,14 @@ psrr-paths: netlists venv
 # CROSSINGS and BENCHES, with commas, pick some of them
 crossings: netlists venv
 	$(PYTHON) benches/crossings.py $(if $(CROSSINGS),--corners $(CROSSINGS)) $(if $(BENCHES),--benches $(BENCHES))
+
+# Margin over saturation of the sensing cell's bias devices at ss, 3.0 V and 125 C, 30 mismatch samples,
+# on the schematic because the extracted core's devices are renumbered
+headroom: netlists venv
+	@mkdir -p build
+	printf '%s\n' 'include = "signoff/gatsen.toml"' '[[corner]]' 'name = "ss_3v0_125c"' 'process = "ss"' \
+	  'vdd = 3.0' 'temp = 125' 'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' 'params = {vddd = 1.08}' > build/headroom.toml
+	signoff sim build/headroom.toml headroom --corner ss_3v0_125c --schematic --samples 30 -j 2 --out build/signoff/headroom
 
 clean:
 	rm -rf build

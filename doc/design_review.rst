@@ -108,3 +108,51 @@ the schematic until the core is drawn.
      - Minor
      - None in the circuit. The datasheet states that the kit's model is extrapolated there.
      - None; a datasheet note
+   * - DR16
+     - The kit draws one emitter-area factor a npn13G2 instance with a 10 % sigma. With Q1 one instance, the
+       Q1:Q2 ratio alone moves the untrimmed intercept by about 62 mV and the slope by about 2.4 % (one sigma),
+       and some dice rail both codes.
+     - Serious
+     - Q1 from 4 instances and Q2 from 84, each its own instance, in a common-centroid array in
+       ``layout/gatsen_core.tcl``. The trim ranges and centres come from a mismatch run (``xschem/gen_trim.py``).
+     - ``make mismatch`` (``doc/mismatch.rst``), and ``trim_error`` with 10 samples at every corner in CI
+   * - DR17
+     - The trim bench's first operating point failed at sf and 3.0 V with NaN from an npn13G2's self-heating
+       at zero current.
+     - Serious
+     - Every bench ramps both supplies from 0 V and starts from the state it reaches
+       (``benches/running.spi`` and the same steps in ``benches/trim.py``).
+     - ``make crossings`` (``doc/crossings.rst``): every bench at sf and fs, 3.0 and 3.6 V, -40 and 125 C
+   * - DR18
+     - The start-up bench took 23 to 31 minutes a corner and CI took 49 minutes.
+     - Serious
+     - Only the two supply orders are ramped. The test modes are switched in from the running state with
+       ATEST at 0 V, VDD and open, and the trim bench sweeps its line on a 5 C grid.
+     - CI run time and each bench's minutes, printed at the end of ``.ci/run``
+   * - DR19
+     - At ss, 3.0 V and 125 C the cascode-bias PMOS (XMPB) had 0.154 V across it against 0.164 V of
+       saturation voltage.
+     - Minor
+     - Wider collector cascodes and bias devices in ``gatsen_sense``, so that every bias device keeps at least
+       0.1 V over saturation.
+     - ``headroom`` bench at ss, 3.0 V and 125 C with mismatch (``make headroom``)
+   * - DR20
+     - Readings logged at the chuck's measured temperature were refused, and a code pair read twice was
+       accepted silently.
+     - Minor
+     - Readings grouped by insertion within 2 C of a trim temperature, each fitted at its own temperature,
+       and a repeated code pair in one insertion is an error that names it.
+     - ``tests/test_trim.py``
+   * - DR21
+     - Supply rejection at 100 kHz was 11.8 dB against the 30 dB of the stretch row.
+     - Minor
+     - The sensing cell set it. Its loop is compensated through the Q2 cascode's source, and the cascode gates
+       are filtered to VSS.
+     - ``make psrr-paths`` (each block's supply alone) and the ``psrr`` bench in CI
+   * - DR22
+     - One mismatch sample gave 90.1 mV across the reference resistor near 125 C against a 90 mV window, and
+       its bench stopped.
+     - Minor
+     - Windows of 10 to 150 mV for the reference resistor and 0.8 V to VDD - 0.1 V for VP, which hold the
+       population and still refuse a circuit at zero current.
+     - ``tests/test_windows.py`` and every sample of ``make mismatch``

@@ -130,6 +130,7 @@ Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that fa
 | `make netlists` | netlists the xschem leaf cells into `build/spice/` |
 | `make ratios` | writes `xschem/gatsen_trim.sch` and `gatsen/ratios.csv` again from `xschem/gen_trim.py`, whose centres and ranges are constants at its top |
 | `make crossings` | runs every bench once at the crossings that the corners do not name and writes `doc/crossings.rst`; outside CI |
+| `make headroom` | the margin over saturation of the sensing cell's bias devices at ss, 3.0 V and 125 C, 30 mismatch samples, on the schematic; outside CI |
 | `.ci/run` | installs what CI needs, runs `make test`, prints `signoff/pending`, each bench's minutes and the run time |
 
 The make targets create a virtual environment in `.venv` with the Python packages of `requirements.txt`.
