@@ -62,6 +62,15 @@ Cascode bias PMOS near saturation at 3.0 V and 125 C
    lowers the cascode VGS by about 60 mV in weak inversion. XMPB now keeps 0.14 V over saturation there, and VCE
    stays at 0.49 V.
 
+Cascode-bias headroom over the mismatch population
+   ``make headroom`` (30 samples at ss, 3.0 V and 125 C, schematic, commit 349525a) gave XMPB a mean of
+   0.135 V over saturation with a sigma of 39 mV, and 0.052 V in its worst sample (sample 21). The other bias
+   devices keep at least 0.25 V, and VCE stays at 0.49 V. XMPB's drain follows VS, which the Q1:Q2 area ratio
+   alone moves by about 27 mV (one sigma, a = 15.5 times kT/q times the ratio's 5 % sigma). A PB mirror four times wider (64/2, eight
+   fingers) was tried on the nominal die and gained 21 mV (0.161 V), which still leaves mean - 4 sigma below
+   zero, so it was not kept. Lowering the cascode bias further would take VCE below its 0.4 V floor. The margin
+   of 0.1 V over +-4 sigma stands unmet in ``signoff/pending`` with these figures.
+
 Supply rejection at 100 kHz
    The whole sensor rejected the supply by only 11.8 dB at 100 kHz (slow_cold). The supply path bench
    (benches/psrr_paths.sp, make psrr-paths), which feeds the small signal to one block's supply at a time, gave
