@@ -133,8 +133,9 @@ the schematic until the core is drawn.
      - At ss, 3.0 V and 125 C the cascode-bias PMOS (XMPB) had 0.154 V across it against 0.164 V of
        saturation voltage.
      - Minor
-     - Wider collector cascodes and bias devices in ``gatsen_sense``, so that every bias device keeps at least
-       0.1 V over saturation.
+     - Cascodes and their bias diode widened to 96/1 in ``gatsen_sense``. On the nominal die every bias device
+       keeps at least 0.1 V over saturation, but XMPB falls to 0.052 V in the worst of 30 mismatch samples, so
+       the margin over the population is unmet and stands in ``signoff/pending``.
      - ``headroom`` bench at ss, 3.0 V and 125 C with mismatch (``make headroom``)
    * - DR20
      - Readings logged at the chuck's measured temperature were refused, and a code pair read twice was
