@@ -6,9 +6,11 @@ LIMITS := $(wildcard signoff/*.limits.toml)
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
-NETLISTS := $(CELLS:%=build/spice/%.spice)
+NETLISTS := $(CELLS:%=build/spice/%.spice) build/spice/gatsen_core.spice
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := build/layout/gatsen_core.gds
 
-.PHONY: all netlists venv test pytest signoff line ratios clean
+.PHONY: all netlists venv layout plot test pytest signoff line ratios clean
 
 all: netlists
 
@@ -27,6 +29,21 @@ build/spice/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
 	$(XSCHEM) -o build/spice $< > build/spice/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/spice/$*.log)"; exit 1; }
 
+# The drawn core's netlist for LVS: its level and both leaves
+build/spice/gatsen_core.spice: spice/gatsen_core.spice build/spice/gatsen_sense.spice build/spice/gatsen_opamp.spice
+	cat $^ > $@
+
+# Draw the core; Magic writes its GDS into the folder it runs in and exits 0 even when the script fails
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/gatsen_core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/gatsen_core.tcl > gatsen_core.log 2>&1
+	@if grep -q '^Error' build/layout/gatsen_core.log || [ ! -s $@ ]; then \
+	  grep '^Error' build/layout/gatsen_core.log; echo "the layout script failed (see build/layout/gatsen_core.log)"; rm -f $@; exit 1; fi
+	@grep '^gatsen_core:' build/layout/gatsen_core.log
+
 # Regenerate the trim network and its ratio table
 ratios:
 	python3 xschem/gen_trim.py
@@ -35,7 +52,7 @@ ratios:
 pytest: venv
 	$(PYTHON) -m pytest -v tests
 
-signoff: netlists venv
+signoff: netlists layout venv
 	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -252,49 +252,5 @@ C {devices/lab_pin.sym} 1920 60 0 1 {name=l58 lab=VSS}
 T {12/8 ng=3: three units,
 6 uA output sink} 2010 -20 0 0 0.2 0.2 {}
 
-T {Estimated wire loads, 2 to 20 fF by wire length} -1750 170 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} -1700 250 0 0 {name=CP1 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} -1700 220 0 0 {name=l59 lab=IB}
-C {devices/lab_pin.sym} -1700 280 0 0 {name=l60 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -1550 250 0 0 {name=CP2 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} -1550 220 0 0 {name=l61 lab=VBP}
-C {devices/lab_pin.sym} -1550 280 0 0 {name=l62 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -1400 250 0 0 {name=CP3 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} -1400 220 0 0 {name=l63 lab=VCN}
-C {devices/lab_pin.sym} -1400 280 0 0 {name=l64 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -1250 250 0 0 {name=CP4 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} -1250 220 0 0 {name=l65 lab=VCP}
-C {devices/lab_pin.sym} -1250 280 0 0 {name=l66 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -1100 250 0 0 {name=CP5 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} -1100 220 0 0 {name=l67 lab=VCPM}
-C {devices/lab_pin.sym} -1100 280 0 0 {name=l68 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -950 250 0 0 {name=CP6 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} -950 220 0 0 {name=l69 lab=TAIL}
-C {devices/lab_pin.sym} -950 280 0 0 {name=l70 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -800 250 0 0 {name=CP7 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} -800 220 0 0 {name=l71 lab=INP}
-C {devices/lab_pin.sym} -800 280 0 0 {name=l72 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -650 250 0 0 {name=CP8 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} -650 220 0 0 {name=l73 lab=INN}
-C {devices/lab_pin.sym} -650 280 0 0 {name=l74 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -500 250 0 0 {name=CP9 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} -500 220 0 0 {name=l75 lab=FOLDL}
-C {devices/lab_pin.sym} -500 280 0 0 {name=l76 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -350 250 0 0 {name=CP10 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} -350 220 0 0 {name=l77 lab=FOLDR}
-C {devices/lab_pin.sym} -350 280 0 0 {name=l78 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -200 250 0 0 {name=CP11 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} -200 220 0 0 {name=l79 lab=MIRR}
-C {devices/lab_pin.sym} -200 280 0 0 {name=l80 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -50 250 0 0 {name=CP12 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} -50 220 0 0 {name=l81 lab=PL}
-C {devices/lab_pin.sym} -50 280 0 0 {name=l82 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 100 250 0 0 {name=CP13 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 100 220 0 0 {name=l83 lab=PR}
-C {devices/lab_pin.sym} 100 280 0 0 {name=l84 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 250 250 0 0 {name=CP14 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 250 220 0 0 {name=l85 lab=GATE}
-C {devices/lab_pin.sym} 250 280 0 0 {name=l86 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 250 0 0 {name=CP15 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 400 220 0 0 {name=l87 lab=OUT}
-C {devices/lab_pin.sym} 400 280 0 0 {name=l88 lab=VSS}
+T {No estimated wire loads: the core is drawn, and its extraction carries the wiring capacitance,
+so the schematic has none and LVS compares like with like.} -1750 170 0 0 0.25 0.25 {}

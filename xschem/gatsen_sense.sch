@@ -11,7 +11,8 @@ VPD (feed drain) and VP (divider top) are joined one level up, where the loop ca
 Q2 runs at about 0.14 uA a unit, where VBE2 (0.46 V at 125 C to 0.71 V at -40 C) lies below
 the npn13G2 model's stated VBE range of 0.65 to 0.96 V, so the model is extrapolated there.
 Junction areas: as, ad, ps and pd are left at 0, so the kit's sg13_hv subcircuits compute them
-from w and ng. Wire loads are cparasitic estimates, 5 f local, 10 to 20 f for long nets.} -1400 -720 0 0 0.25 0.25 {}
+from w and ng. No estimated wire loads: the core is drawn, and its extraction carries the
+wiring capacitance, so the schematic has none and LVS compares like with like.} -1400 -720 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -1400 -520 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -1400 -480 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -1400 -440 0 0 {name=p3 lab=IBT}
@@ -175,50 +176,3 @@ C {devices/lab_pin.sym} 2200 130 0 1 {name=l117 lab=DC[29:0],VSS}
 T {9 units} 2260 -310 0 0 0.2 0.2 {}
 T {2 units} 2260 -110 0 0 0.2 0.2 {}
 T {31 units} 2260 90 0 0 0.2 0.2 {}
-T {wire loads} -1240 660 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} -1200 800 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} -1200 770 0 1 {name=l117 lab=X}
-C {devices/lab_pin.sym} -1200 830 0 1 {name=l118 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -1080 800 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} -1080 770 0 1 {name=l119 lab=D1}
-C {devices/lab_pin.sym} -1080 830 0 1 {name=l120 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -960 800 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} -960 770 0 1 {name=l121 lab=C1}
-C {devices/lab_pin.sym} -960 830 0 1 {name=l122 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -840 800 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} -840 770 0 1 {name=l123 lab=C2}
-C {devices/lab_pin.sym} -840 830 0 1 {name=l124 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -720 800 0 0 {name=CW5 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} -720 770 0 1 {name=l125 lab=VS}
-C {devices/lab_pin.sym} -720 830 0 1 {name=l126 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -600 800 0 0 {name=CW6 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} -600 770 0 1 {name=l127 lab=VP}
-C {devices/lab_pin.sym} -600 830 0 1 {name=l128 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -480 800 0 0 {name=CW7 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} -480 770 0 1 {name=l129 lab=VPD}
-C {devices/lab_pin.sym} -480 830 0 1 {name=l130 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -360 800 0 0 {name=CW8 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} -360 770 0 1 {name=l131 lab=B1}
-C {devices/lab_pin.sym} -360 830 0 1 {name=l132 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -240 800 0 0 {name=CW9 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} -240 770 0 1 {name=l133 lab=B2}
-C {devices/lab_pin.sym} -240 830 0 1 {name=l134 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -120 800 0 0 {name=CW10 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} -120 770 0 1 {name=l135 lab=VCAS}
-C {devices/lab_pin.sym} -120 830 0 1 {name=l136 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=CW11 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 0 770 0 1 {name=l137 lab=NB}
-C {devices/lab_pin.sym} 0 830 0 1 {name=l138 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 120 800 0 0 {name=CW12 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 120 770 0 1 {name=l139 lab=IBT}
-C {devices/lab_pin.sym} 120 830 0 1 {name=l140 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 240 800 0 0 {name=CW13 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 240 770 0 1 {name=l141 lab=PB}
-C {devices/lab_pin.sym} 240 830 0 1 {name=l142 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 360 800 0 0 {name=CW14 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 360 770 0 1 {name=l143 lab=SU}
-C {devices/lab_pin.sym} 360 830 0 1 {name=l144 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 480 800 0 0 {name=CW15 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 480 770 0 1 {name=l145 lab=SUB}
-C {devices/lab_pin.sym} 480 830 0 1 {name=l146 lab=VSS}
-T {20 f: C2, VS, B2 and VP span the Q2 row or the divider} -1240 880 0 0 0.2 0.2 {}
