@@ -1,6 +1,6 @@
 # Gatsen build and test
 
-CELLS := gatsen_ref gatsen_sense gatsen_opamp gatsen_trim gatsen_tmux gatsen_ls
+CELLS := gatsen_ref gatsen_sense gatsen_opamp gatsen_trim gatsen_tmux gatsen_ls gatsen_sw_gain gatsen_sw_ofs
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 VENV := .venv
@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/spice/%.spice) build/spice/gatsen_core.spice
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT := build/layout/gatsen_core.gds
 
-.PHONY: all netlists venv layout plot test pytest signoff line ratios clean
+.PHONY: all netlists venv layout plot test pytest signoff line ratios psrr-paths clean
 
 all: netlists
 
@@ -23,8 +23,8 @@ $(VENV)/.done: requirements.txt
 
 netlists: $(NETLISTS)
 
-# Netlist each leaf; xschem needs its user folder, which CI's empty HOME lacks
-build/spice/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
+# Netlist each leaf with the cells under it; xschem needs its user folder, which CI's empty HOME lacks
+build/spice/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
 	@mkdir -p build/spice "$(HOME)/.xschem"
 	$(XSCHEM) -o build/spice $< > build/spice/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/spice/$*.log)"; exit 1; }
@@ -63,6 +63,10 @@ test: pytest signoff
 line: netlists venv
 	signoff sim signoff/gatsen.toml trim --corner tt --samples 0
 	$(PYTHON) benches/plot_line.py build/signoff/gatsen.sim.trim/spec/trim/tt/line.csv doc/plots/line.png
+
+# Supply rejection of each block alone, at the corner of the worst whole-sensor figure
+psrr-paths: netlists venv
+	signoff sim signoff/gatsen.toml psrr_paths --corner slow_cold -j 1
 
 clean:
 	rm -rf build
