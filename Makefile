@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/spice/%.spice) build/spice/gatsen_core.spice
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT := build/layout/gatsen_core.gds
 
-.PHONY: all netlists venv layout plot test pytest signoff line ratios psrr-paths clean
+.PHONY: all netlists venv layout plot test pytest signoff line ratios psrr-paths crossings clean
 
 all: netlists
 
@@ -67,6 +67,11 @@ line: netlists venv
 # Supply rejection of each block alone, at the corner of the worst whole-sensor figure
 psrr-paths: netlists venv
 	signoff sim signoff/gatsen.toml psrr_paths --corner slow_cold -j 1
+
+# Run every bench once at the crossings of the ranges, outside CI, and write doc/crossings.rst;
+# CROSSINGS and BENCHES, with commas, pick some of them
+crossings: netlists venv
+	$(PYTHON) benches/crossings.py $(if $(CROSSINGS),--corners $(CROSSINGS)) $(if $(BENCHES),--benches $(BENCHES))
 
 clean:
 	rm -rf build
