@@ -201,3 +201,23 @@ Windows that refused a working die
    125 C over +-5 sigma, and VP from about 1.2 to 2.5 V. The windows are now 10 to 150 mV and 0.8 V to
    VDD - 0.1 V, which a circuit at zero current still misses by far. ``tests/test_windows.py`` holds both
    population ends and the zero-current values to them.
+
+Drawn core
+----------
+
+Figures in this section are from the extracted layout of gatsen_core (``signoff run signoff/gatsen_core.toml``).
+
+Core bench at zero current from a nodeset on VP
+   The core bench first ramped the supply once at the corner's temperature and loaded the extracted core again
+   with a nodeset on VP alone (``benches/running.spi``). Every operating point after that failed gmin and
+   source stepping and settled at zero current, at -40 C and at 27 C alike. The core bench now ramps the
+   supply at each temperature and seeds every node of the extracted core with the state reached.
+
+Dummy npn13G2 stopping the operating point
+   With every node seeded, the operating point still fell to zero current at fast_hot and 27 C, with NaN from
+   the self-heating model. The cause was the ring of 42 dummy npn13G2 around the bipolar array, whose
+   collector, base and emitter sat on the substrate: with all four terminals at 0 V their first Newton steps
+   give NaN. Deleting them from the extracted netlist made the operating point converge. The dummies' c, b and
+   e now sit on VS (their substrate stays on VSS), so they stay off and LVS still drops them as shorted
+   devices. The cell loop's margin on the extracted core is then 83.0 to 96.4 degrees over the three corners
+   at -40, 27 and 125 C.

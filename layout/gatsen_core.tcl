@@ -13,6 +13,9 @@ set opamp_sizes {
     MOS {12 8 3}
 }
 set sense_cap 30
+set filter_cap 36
+set filter_unit {0.5 58.8}
+set filter_count 10
 set gate_cap 32
 set miller_cap 68
 set divider_unit {1 26}
@@ -31,7 +34,7 @@ set line_x 94.0
 set line_pitch 1.2
 set row_x 114.0
 set nmos_bottom 78.5
-set pmos_top 117.7
+set pmos_top 118.7
 set device_gap 2.6
 set trunk_pitch 1.0
 
@@ -200,8 +203,10 @@ set channel_bottom -1e9
 
 # Bipolar array
 # Q1 sits at the centre and Q2 fills the rest of the core, so both centroids fall on the core's centre. A ring
-# of dummies with c, b and e on the substrate surrounds the core. Substrate ties run between every two
-# columns and around the ring; each tie's implant reaches the npn13G2's own pSD, which must not leave a notch.
+# of dummies with c, b and e on VS surrounds the core. Substrate ties run between every two columns and around
+# the ring; each tie's implant reaches the npn13G2's own pSD, which must not leave a notch.
+# The dummies sit on VS rather than on the substrate: an npn13G2 with all four terminals at 0 V gives NaN from
+# its self-heating in ngspice, and 42 of them stopped the extracted core's operating point.
 lassign $npn_pitch pitch_x pitch_y
 lassign $array_origin array_x array_y
 set rows [expr {$core_rows + 2}]
@@ -241,7 +246,7 @@ for {set i 0} {$i < $rows} {incr i} {
         place npn13G2 Q_${i}_${j} $x $y
         if {$i == 0 || $j == 0 || $i == $rows - 1 || $j == $columns - 1} {
             rect metal1 [expr {$x - 0.35}] [expr {$y - 1.26}] [expr {$x + 0.35}] [expr {$y + 1.25}]
-            rect metal1 [expr {$x + 0.9}] [expr {$y - 1.26}] [expr {$x + $pitch_x / 2.0}] [expr {$y - 1.02}]
+            rect via2 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
             continue
         }
         if {[lsearch $q1_places [list [expr {$i - 1}] [expr {$j - 1}]]] >= 0} {
@@ -271,13 +276,13 @@ dict for {y net} $busses {
     reach $net $y
 }
 
-# Emitters: a line over each core column, joined above the ring and taken to the VS line
+# Emitters and dummies: a line over each column, joined above the ring and taken to the VS line
 set vs_bus [expr {$tie_top + 0.9}]
-for {set j 1} {$j <= $core_columns} {incr j} {
+for {set j 0} {$j < $columns} {incr j} {
     set x [expr {$array_x + $j * $pitch_x}]
-    wire metal3 VS [expr {$x - 0.5}] [expr {$array_y + $pitch_y - 0.5}] [expr {$x + 0.5}] [expr {$vs_bus + 0.4}]
+    wire metal3 VS [expr {$x - 0.5}] [expr {$array_y - 0.5}] [expr {$x + 0.5}] [expr {$vs_bus + 0.4}]
 }
-wire metal3 VS [expr {$array_x + $pitch_x - 0.5}] [expr {$vs_bus - 0.4}] [expr {[line_x VS] + 0.3}] [expr {$vs_bus + 0.4}]
+wire metal3 VS [expr {$array_x - 0.5}] [expr {$vs_bus - 0.4}] [expr {[line_x VS] + 0.3}] [expr {$vs_bus + 0.4}]
 reach VS $vs_bus
 
 # Q3 beside the array, in a ring of its own ties; collector and base join on metal 1
@@ -481,8 +486,8 @@ add n S_MN0 $sense_sizes MN0 IBT IBT VSS
 add n S_MT $sense_sizes MT IBT VS VSS
 add n S_MN1 $sense_sizes MN1 IBT PB VSS
 add n S_MB $sense_sizes MB VCAS VCAS NB
-add n S_MC1 $sense_sizes MC VCAS D1 C1
-add n S_MC2 $sense_sizes MC VCAS X C2
+add n S_MC1 $sense_sizes MC VCASF D1 C1
+add n S_MC2 $sense_sizes MC VCASF X C2
 dict set cursor n [expr {max([dict get $cursor n], $sense_end) + 6.0}]
 
 # Op amp, NMOS
@@ -530,7 +535,7 @@ rect via1 [expr {$q3_x - 0.15}] [expr {$nmos_bottom - 3.15}] [expr {$q3_x + 0.15
 # TopVia1 to a metal 5 island) each rise on metal 3 to the channel, at the first x from the plate's corner
 # where the rise passes no other net's metal 3.
 set slots {
-    VDD 0 SU 1 SUB 2 D1 3 X 4 VPD 5 VP 6 PB 7 VCAS 8 IBT 9 NB 10 C1 11 C2 12 B1 13 B2 14 VS 15
+    VDD 0 SU 1 SUB 2 D1 3 X 4 VPD 5 VP 6 PB 7 VCAS 8 VCASF 9 IBT 10 NB 11 C1 12 C2 13 B1 14 B2 15 VS 16
     VBP 1 VCN 2 VCPM 3 VCP 4 TAIL 5 MIRR 6 PL 7 PR 8 GATE 9 FOLDL 10 FOLDR 11 OUT 12 INP 13 INN 14 IB 15
 }
 proc trunk_y {net} {
@@ -562,10 +567,17 @@ proc rise {net x y step} {
 proc cap {name size x y top bottom} {
     place [generate cap_cmim w $size l $size] $name $x $y
     set edge [expr {$y + $size / 2.0 + 0.6}]
-    set xb [rise $bottom [expr {$x + $size / 2.0 - 2.0}] $edge -0.1]
-    wire metal5 $bottom [expr {$xb - 0.4}] [expr {$edge - 1.0}] [expr {$xb + 0.4}] [expr {$edge + 1.2}]
-    stack $bottom $xb [expr {$edge + 0.8}] 3 5
-    pin $bottom metal3 $xb [expr {$edge + 0.8}]
+    if {$bottom eq "VSS"} {
+        set xb [expr {$x + $size / 2.0 - 2.0}]
+        set rail [expr {$::nmos_bottom - 3.0}]
+        wire metal5 $bottom [expr {$xb - 0.4}] [expr {$edge - 1.0}] [expr {$xb + 0.4}] [expr {$rail + 0.2}]
+        stack $bottom $xb $rail 2 5
+    } else {
+        set xb [rise $bottom [expr {$x + $size / 2.0 - 2.0}] $edge -0.1]
+        wire metal5 $bottom [expr {$xb - 0.4}] [expr {$edge - 1.0}] [expr {$xb + 0.4}] [expr {$edge + 1.2}]
+        stack $bottom $xb [expr {$edge + 0.8}] 3 5
+        pin $bottom metal3 $xb [expr {$edge + 0.8}]
+    }
     set xt [rise $top [expr {$x - $size / 2.0 + 2.0}] $edge 0.1]
     rect metal6 [expr {$xt - 1.0}] [expr {$edge - 3.0}] [expr {$xt + 1.0}] [expr {$edge + 3.2}]
     wire metal5 $top [expr {$xt - 0.6}] [expr {$edge + 1.6}] [expr {$xt + 0.6}] [expr {$edge + 2.8}]
@@ -574,14 +586,48 @@ proc cap {name size x y top bottom} {
     pin $top metal3 $xt [expr {$edge + 2.2}]
 }
 set cap_edge [expr {$nmos_bottom - 6.0}]
-cap S_CC $sense_cap [expr {$row_x + 40.0}] [expr {$cap_edge - $sense_cap / 2.0 - 0.6}] X VPD
+cap S_CC $sense_cap [expr {$row_x + 40.0}] [expr {$cap_edge - $sense_cap / 2.0 - 0.6}] VPD C2
+cap S_CG $filter_cap [expr {$row_x + 40.0 + $sense_cap / 2.0 + $filter_cap / 2.0 + 6.0}] \
+    [expr {$cap_edge - $filter_cap / 2.0 - 0.6}] VCASF VSS
+
+# Cascode gate filter: rppd units in series from VCAS to VCASF, both ends at the top, then up to the channel
+lassign $filter_unit unit_w unit_l
+set filter [generate rppd w $unit_w l $unit_l nx $filter_count bar 0]
+set filter_pitch [expr {$unit_w + 0.48}]
+set filter_head [expr {$unit_l / 2.0 + 0.24}]
+set filter_x [expr {$row_x + 12.0}]
+set filter_y [expr {$cap_edge - $filter_head - 1.5}]
+place $filter S_RG $filter_x $filter_y
+proc filter_x {k} {
+    return [expr {$::filter_x + ($k - ($::filter_count - 1) / 2.0) * $::filter_pitch}]
+}
+for {set k 0} {$k < $filter_count - 1} {incr k} {
+    set side [expr {$k % 2 ? 1 : -1}]
+    set pad_y [expr {$filter_y + $side * $filter_head}]
+    wire metal2 DG$k [expr {[filter_x $k] - 0.18}] [expr {$pad_y - 0.185}] [expr {[filter_x [expr {$k + 1}]] + 0.18}] [expr {$pad_y + 0.185}]
+}
+set pad_y [expr {$filter_y + $filter_head}]
+set exit_y [expr {$pad_y + 1.4}]
+foreach {net k step} [list VCAS 0 -0.1 VCASF [expr {$filter_count - 1}] 0.1] {
+    set x [filter_x $k]
+    set to [rise $net [expr {$x + $step * 10}] $exit_y $step]
+    wire metal2 $net [expr {$x - 0.18}] $pad_y [expr {$x + 0.18}] [expr {$exit_y + 0.2}]
+    wire metal2 $net [expr {min($x, $to) - 0.2}] [expr {$exit_y - 0.2}] [expr {max($x, $to) + 0.2}] [expr {$exit_y + 0.2}]
+    stack $net $to $exit_y 2 3
+    pin $net metal3 $to $exit_y
+}
+rect metal1 [expr {$filter_x - 0.3}] [expr {$filter_y + $filter_head + 0.7}] [expr {$filter_x + 0.3}] [expr {$nmos_bottom - 2.6}]
+rect via1 [expr {$filter_x - 0.15}] [expr {$nmos_bottom - 3.15}] [expr {$filter_x + 0.15}] [expr {$nmos_bottom - 2.85}]
+lappend extblock [expr {[filter_x 0] - $unit_w / 2.0 - 0.18}] [expr {$filter_y - $filter_head - 0.37}] \
+    [expr {[filter_x [expr {$filter_count - 1}]] + $unit_w / 2.0 + 0.18}] [expr {$filter_y + $filter_head + 0.37}]
 cap O_CX $gate_cap [expr {$sense_end + 30.0}] [expr {$cap_edge - $gate_cap / 2.0 - 0.6}] GATE VDD
 cap O_CC $miller_cap [expr {$sense_end + 30.0 + $gate_cap / 2.0 + $miller_cap / 2.0 + 6.0}] \
     [expr {$cap_edge - $miller_cap / 2.0 - 0.6}] FOLDR OUT
 
 # Channel: one metal 4 trunk a net, sense and op amp nets sharing slots side by side
-if {[trunk_y VS] - 0.5 < $channel_bottom} {
-    error "the channel holds no room for its trunks: [trunk_y VS] against $channel_bottom"
+set lowest [tcl::mathfunc::max {*}[dict values $slots]]
+if {$channel_top - 1.0 - $lowest * $trunk_pitch < $channel_bottom} {
+    error "the channel holds no room for its trunks: [expr {$channel_top - 1.0 - $lowest * $trunk_pitch}] against $channel_bottom"
 }
 set extent [dict create]
 proc spread {net x} {

@@ -11,3 +11,4 @@ Inputs written for the project's own tests.
 | readings_chuck.csv | trial readings at codes 0/0, 16/0, 0/32 and -16/-32 taken at a chuck temperature of 100.4 C, then -0.2 C, made from the known line (codes 5/-7) at those temperatures, and one check reading at 27.3 C |
 | readings_repeated.csv | readings at -0.2 and 100.4 C in which the insertion near 0 C reads codes 16/0 twice, the second time at 0.3 C |
 | crossings_sim.log | the output of a crossing run: figure lines of two benches, a failed run, two met rows and one row not measured |
+| core_op_garbled.txt | a core bench operating point whose VS is not a number |
