@@ -44,6 +44,10 @@ $(LAYOUT): layout/gatsen_core.tcl
 	  grep '^Error' build/layout/gatsen_core.log; echo "the layout script failed (see build/layout/gatsen_core.log)"; rm -f $@; exit 1; fi
 	@grep '^gatsen_core:' build/layout/gatsen_core.log
 
+# Picture of the drawn core, through KLayout's Python module
+plot: $(LAYOUT)
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT) doc/plots/core_layout.png
+
 # Regenerate the trim network and its ratio table
 ratios:
 	python3 xschem/gen_trim.py

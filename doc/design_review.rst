@@ -108,3 +108,11 @@ the schematic until the core is drawn.
      - Minor
      - None in the circuit. The datasheet states that the kit's model is extrapolated there.
      - None; a datasheet note
+
+Layout rules
+------------
+
+The latch-up rule LU.b (distance from active area to the nearest substrate tie) and the wide-metal spacing
+rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) are part of the kit's KLayout deck, which signoff's ``drc`` check runs
+on the drawn core with the kit's recommended rules. The project therefore has no script of its own for them.
+The drawn core passes the whole deck (``signoff run signoff/gatsen_core.toml``).

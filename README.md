@@ -117,6 +117,33 @@ errors that name the reading.
 The CSV holds the columns `temperature_c`, `gain_code`, `offset_code` and `out_v`. The trim bench uses the four
 pairs 0/0, 16/0, 0/32 and -16/-32.
 
+## Layout
+
+The core (gatsen_sense and gatsen_opamp) is drawn in Magic by `layout/gatsen_core.tcl`, and `make layout`
+writes `build/layout/gatsen_core.gds`. It measures 423.7 x 121.2 um. The bipolar array holds the four Q1 units
+at the centre of an 8 x 11 core with the 84 Q2 units around them, so that both centroids coincide, inside a
+ring of 42 dummies whose terminals sit on VS. The divider's 42 rppd units lie in one row with a dummy at each
+end, RB and RC interleaved about the row's centre. The collector mirror and the op amp's input pair are drawn
+as units D A B B A D. The transistor rows face a channel of one metal 4 trunk a net, and the four MIM
+capacitors lie under the NMOS row. The kit's npn13G2 is read from `sg13g2_pr.gds`.
+
+![gatsen_core](doc/plots/core_layout.png)
+
+`make plot` draws `doc/plots/core_layout.png` from the GDS through KLayout's Python module (`$PYTHON_EXE`).
+`signoff run signoff/gatsen_core.toml` checks the drawn core: the kit's DRC deck, LVS against
+`build/spice/gatsen_core.spice`, the extraction, and the sensing cell's loop margin on the extracted core
+alone (`benches/core.sp`), fed by bench sources at each corner and at -40, 27 and 125 C.
+
+| check | result |
+|---|---|
+| DRC, kit deck with its recommended rules | no violation |
+| LVS | 183 devices and 10 ports match |
+| extracted wiring capacitance | 1396 fF |
+| cell loop phase margin, extracted core | 83.0 deg (fast_hot, 125 C) to 96.4 deg (slow_cold, -40 C), limit 55 deg |
+
+These results come from the extracted layout at commit bf4a34a, by `signoff run signoff/gatsen_core.toml`
+(SIGNOFF PASS, including the planted layout fault `tests/faults/q1_base_on_b2.patch`, which LVS catches).
+
 ## Building and testing
 
 signoff is a tool that this project needs: it is the project's sign-off, and its last line is its verdict.
@@ -128,12 +155,14 @@ Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that fa
 | `make test` | the test command: pytest on `tests/`, then `signoff run` on every configuration in `signoff/` |
 | `make line` | the sensor at tt with code 0/0 and after the trim: a table of OUT and error, and `doc/plots/line.png` |
 | `make netlists` | netlists the xschem leaf cells into `build/spice/` |
+| `make layout` | draws the core in Magic into `build/layout/gatsen_core.gds` |
+| `make plot` | draws `doc/plots/core_layout.png` from the core's GDS |
 | `make ratios` | writes `xschem/gatsen_trim.sch` and `gatsen/ratios.csv` again from `xschem/gen_trim.py`, whose centres and ranges are constants at its top |
 | `make crossings` | runs every bench once at the crossings that the corners do not name and writes `doc/crossings.rst`; outside CI |
 | `.ci/run` | installs what CI needs, runs `make test`, prints `signoff/pending`, each bench's minutes and the run time |
 
 The make targets create a virtual environment in `.venv` with the Python packages of `requirements.txt`.
-The machine must have xschem, ngspice with its shared library, signoff and the IHP SG13G2 kit under
+The machine must have xschem, Magic, ngspice with its shared library, signoff and the IHP SG13G2 kit under
 `$PDK_ROOT`.
 
 The crossings are process sf and fs, each at 3.0 and 3.6 V and at -40 and 125 C, ss at 3.6 V and 125 C,
