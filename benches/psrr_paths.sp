@@ -5,25 +5,27 @@ Gatsen supply path bench
 .func offset_of(s) {0}
 .func mode_of(s) {0}
 .include harness.spi
+.include ../spice/gatsen_core.spice
 
-* One supply, reaching each block through its own probe source
-Vsupply supply 0 {vdd}
+* One supply, reaching each block through its own probe source, with a 10 us ramp from 0 V for the running state
+Vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
 Rsupply supply vdd 0.5
 Vref vdd vdd_ref dc 0 ac 0
-Vsense vdd vdd_sense dc 0 ac 0
-Vopamp vdd vdd_opamp dc 0 ac 0
+Vcore vdd vdd_core dc 0 ac 0
 Vtrim vdd vdd_trim dc 0 ac 0
 Vtmux vdd vdd_tmux dc 0 ac 0
-Vlogic logic 0 {vddd}
+Vlogic logic 0 dc {vddd} pwl(0 0 10u {vddd})
 Rlogic logic vddd 10
 
 * The blocks as gatsen_analog joins them
 Xref vdd_ref 0 ibs ibo iref_t gatsen_ref
-Xsense vdd_sense 0 ibs vs vp vp gatsen_sense
-Xopamp vdd_opamp 0 ibo inp inn out gatsen_opamp
+Xcore vdd_core 0 ibs ibo vs vp vp inp inn out gatsen_core
 Xtrim vdd_trim 0 vddd vs vp out gain5 gain4 gain3 gain2 gain1 gain0 ofs6 ofs5 ofs4 ofs3 ofs2 ofs1 ofs0 inpt innt
 + gatsen_trim
 Xtmux vdd_tmux 0 vddd vs iref_t inpt innt out atest inp inn tm1 tm0 gatsen_tmux
+
+* Running state
+.include running.spi
 
 .control
 set numdgt=6
@@ -34,10 +36,9 @@ foreach temperature -40 27 125
   op
   echo operating point at $temperature C
   print v(out) v(vp) v(xref.e2)-v(xref.f)
-  foreach block ref sense opamp trim tmux
+  foreach block ref core trim tmux
     alter vref ac=0
-    alter vsense ac=0
-    alter vopamp ac=0
+    alter vcore ac=0
     alter vtrim ac=0
     alter vtmux ac=0
     alter v$block ac=1

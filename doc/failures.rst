@@ -221,3 +221,16 @@ Dummy npn13G2 stopping the operating point
    e now sit on VS (their substrate stays on VSS), so they stay off and LVS still drops them as shorted
    devices. The cell loop's margin on the extracted core is then 83.0 to 96.4 degrees over the three corners
    at -40, 27 and 125 C.
+
+Whole sensor on the extracted core
+   With the layout key of gatsen_core in ``signoff/gatsen.toml``, the loop bench at tt stopped at the first
+   time point of its supply ramp, with NaN from the self-heating of the reference's Q1. A maximum step of
+   10 ns in the ramp ran it to VP = 1.692 V, but the operating point at -40 C, loaded again with a nodeset
+   on VP and the reference resistor's ends, then failed gmin and source stepping. The trim bench at tt
+   reached VP = 1.680 V in its ramp at 25 C and failed its first DC sweep at 25 C in the same way. The
+   supply path bench at slow_cold converged at -40 C, the temperature of its ramp, and failed at 27 C.
+   On the core bench with the nodeset on VP alone, none of these made the operating point converge:
+   deleting the 42 dummies from the extracted netlist, deleting the MOS junction areas, or tying the 54
+   floating nets that Magic extracts beside the rppd units to ground through 1 Gohm. Only seeding every node from a ramp at the same
+   temperature converges on the extracted core. The whole sensor's benches therefore still simulate the
+   schematic of gatsen_core, and the layout key waits for a start that converges.
