@@ -157,3 +157,11 @@ the schematic until the core is drawn.
      - Windows of 10 to 150 mV for the reference resistor and 0.8 V to VDD - 0.1 V for VP, which hold the
        population and still refuse a circuit at zero current.
      - ``tests/test_windows.py`` and every sample of ``make mismatch``
+
+Layout rules
+------------
+
+The latch-up rule LU.b (distance from active area to the nearest substrate tie) and the wide-metal spacing
+rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) are part of the kit's KLayout deck, which signoff's ``drc`` check runs
+on the drawn core with the kit's recommended rules. The project therefore has no script of its own for them.
+The drawn core passes the whole deck (``signoff run signoff/gatsen_core.toml``).
