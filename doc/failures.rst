@@ -243,3 +243,11 @@ Whole sensor on the extracted core
    floating nets that Magic extracts beside the rppd units to ground through 1 Gohm. Only seeding every node from a ramp at the same
    temperature converges on the extracted core. The whole sensor's benches therefore still simulate the
    schematic of gatsen_core, and the layout key waits for a start that converges.
+
+Whole sensor on the extracted core with every node seeded
+   With a nodeset on every node of the ramp's end, the trim bench at tt on the extracted core (commit 1ae8f5b
+   with the layout key of gatsen_core) passed its ramp and both trial sweeps. It read the same trial values as
+   the schematic to within a fit residual of 0.068 mV and chose codes 1/1, as the schematic does. Its line
+   sweep from 25 to -40 C then needed gmin stepping at every restart, and the run passed its 20-minute limit
+   before a figure. With the same change, the loop bench's ramp stopped at its first time point with NaN in
+   the reference's Q1. The whole sensor's rows therefore stay on the schematic of gatsen_core.
