@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn. Each finding below names the case that failed on paper,
 its severity, what the design does about it and the test or run that covers it. Runs are the benches in
-``signoff/gatsen.toml``, which signoff runs at every corner, and the tests in ``tests/``. The benches simulate
-the schematic until the core is drawn.
+``signoff/gatsen.toml``, which signoff runs at every corner, and the tests in ``tests/``. The whole sensor's
+benches simulate the schematic. The drawn core alone is simulated from its extraction in
+``signoff/gatsen_core.toml``.
 
 .. list-table::
    :header-rows: 1
