@@ -8,7 +8,8 @@ PYTHON := $(VENV)/bin/python
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all netlists venv test pytest signoff line ratios psrr-paths crossings clean
+.PHONY: all netlists venv test pytest signoff line ratios psrr-paths crossings mismatch mismatch-trim mismatch-spread \
+	mismatch-report clean
 
 all: netlists
 
@@ -55,6 +56,24 @@ psrr-paths: netlists venv
 # CROSSINGS and BENCHES, with commas, pick some of them
 crossings: netlists venv
 	$(PYTHON) benches/crossings.py $(if $(CROSSINGS),--corners $(CROSSINGS)) $(if $(BENCHES),--benches $(BENCHES))
+
+# Mismatch population outside CI: write doc/mismatch.rst from the spread and trim benches' samples.
+# A failed sample must not stop the other parts, so the report judges the runs (JOBS ngspice runs at once)
+JOBS ?= 4
+MISMATCH := build/mismatch
+
+mismatch: mismatch-trim mismatch-spread
+	$(MAKE) mismatch-report
+
+mismatch-trim: netlists venv
+	-signoff sim signoff/gatsen.toml trim --corner tt,slow_cold,fast_hot --samples 30 -j $(JOBS) --out $(MISMATCH)/trim
+
+mismatch-spread: netlists venv
+	-signoff sim signoff/gatsen.toml spread --corner tt --samples 200 -j $(JOBS) --out $(MISMATCH)/spread_tt
+	-signoff sim signoff/gatsen.toml spread --corner slow_cold,fast_hot --samples 50 -j $(JOBS) --out $(MISMATCH)/spread_corners
+
+mismatch-report: venv
+	$(PYTHON) benches/mismatch.py --runs $(MISMATCH) --out doc/mismatch.rst
 
 clean:
 	rm -rf build

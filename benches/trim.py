@@ -19,6 +19,7 @@ STEP = 5.0
 LOW, HIGH = -40.0, 125.0
 REFERENCE = ("v(xa.xloops.xref.e2)", "v(xa.xloops.xref.f)")
 RUNNING_NODES = ("xa.vp", "xa.xloops.xref.e2", "xa.xloops.xref.f")
+WINDOWED = ("vp", "reference", "out")
 
 DECK = """Gatsen trim bench
 .include {header}
@@ -57,14 +58,16 @@ def drivers(codes):
     return "\n".join(lines)
 
 
-def windows(spice, vdd):
-    """Refuse a dead cell, reference or output before any reading is used."""
+def windows(spice, vdd, extremes):
+    """Refuse a dead cell, reference or output before any reading is used, and keep each quantity's extremes."""
     vp, out = spice.vector("v(xa.vp)"), spice.vector("v(out)")
     high, low = spice.vector(REFERENCE[0]), spice.vector(REFERENCE[1])
     for index in range(len(out)):
-        measure.check_vp(vp[index], vdd)
-        measure.check_reference(high[index] - low[index])
-        measure.check_out(out[index], vdd)
+        values = (measure.check_vp(vp[index], vdd), measure.check_reference(high[index] - low[index]),
+                  measure.check_out(out[index], vdd))
+        for name, value in zip(WINDOWED, values):
+            low_value, high_value = extremes.get(name, (value, value))
+            extremes[name] = (min(low_value, value), max(high_value, value))
     return out
 
 
@@ -73,16 +76,16 @@ def grid():
     return [LOW + STEP * index for index in range(int(round((HIGH - LOW) / STEP)) + 1)]
 
 
-def line(spice, gain_code, offset_code, vdd, vddd):
+def line(spice, gain_code, offset_code, vdd, vddd, extremes):
     """OUT on the grid for one code pair, swept down and up from 25 C."""
     for source, code, width in (("g", gain_code, 6), ("o", offset_code, 7)):
         for index in range(width):
             spice.command(f"alter v{source}fix{index} dc={vddd * bit(code, index)}")
     spice.command(f"alter vslot dc={len(TRIAL_CODES)}")
     spice.command(f"dc temp {START} {LOW} {-STEP}")
-    cold = windows(spice, vdd)
+    cold = windows(spice, vdd, extremes)
     spice.command(f"dc temp {START} {HIGH} {STEP}")
-    hot = windows(spice, vdd)
+    hot = windows(spice, vdd, extremes)
     out = list(reversed(cold)) + hot[1:]
     if len(out) != len(grid()):
         raise SpiceError(f"the line sweeps gave {len(out)} points, not {len(grid())}")
@@ -114,10 +117,10 @@ def main():
     spice.command(f"source {deck}")
 
     # Take the trial readings, sweeping out from 25 C
-    readings = []
+    readings, extremes = [], {}
     for temperature in TRIM_TEMPERATURES:
         spice.command(f"dc vslot 0 {len(TRIAL_CODES) - 1} 1 temp {START} {temperature} {temperature - START}")
-        out = windows(spice, vdd)
+        out = windows(spice, vdd, extremes)
         if len(out) != 2 * len(TRIAL_CODES):
             raise SpiceError(f"the trial sweep gave {len(out)} points, not {2 * len(TRIAL_CODES)}")
         for slot, (gain_code, offset_code) in enumerate(TRIAL_CODES):
@@ -131,8 +134,8 @@ def main():
     print(result.report())
 
     # Sweep the line at code 0 and at the chosen codes
-    untrimmed = line(spice, 0, 0, vdd, vddd)
-    trimmed = line(spice, result.gain_code, result.offset_code, vdd, vddd)
+    untrimmed = line(spice, 0, 0, vdd, vddd, extremes)
+    trimmed = line(spice, result.gain_code, result.offset_code, vdd, vddd, extremes)
     temperatures = grid()
     check = trimmed[temperatures.index(CHECK_TEMPERATURE)]
 
@@ -154,6 +157,10 @@ def main():
     print(f"check_residual_c = {checked.checks[0].residual_c:.4f}")
     print(f"sens_mv_per_c = {measure.line_slope(temperatures, trimmed) * 1e3:.5f}")
     print(f"err_max_c = {error:.4f}")
+    for name in WINDOWED:
+        low_value, high_value = extremes[name]
+        print(f"{name}_min_v = {low_value:.5f}")
+        print(f"{name}_max_v = {high_value:.5f}")
     print(f"largest error {signed:+.3f} C at {where:g} C; untrimmed {raw_error:.2f} C at {raw_where:g} C")
     return 0
 
