@@ -7,6 +7,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 NETLISTS := $(CELLS:%=build/spice/%.spice)
+comma := ,
 
 .PHONY: all netlists venv test pytest signoff line ratios psrr-paths crossings mismatch mismatch-trim mismatch-spread \
 	mismatch-report clean
@@ -61,19 +62,35 @@ crossings: netlists venv
 # A failed sample must not stop the other parts, so the report judges the runs (JOBS ngspice runs at once)
 JOBS ?= 4
 MISMATCH := build/mismatch
+SPREAD_TT := 200
+SPREAD_CORNER := 50
+TRIM_SAMPLES := 30
+
+# Note a part's command, commit and date for the report, then run it
+define population
+	@mkdir -p $(MISMATCH)
+	@printf 'command: %s\ncommit: %s\ndate: %s\n' '$(2)' "$$(git rev-parse --short HEAD)" \
+	  "$$(date -u '+%Y-%m-%d %H:%M UTC')" > $(MISMATCH)/$(1).stamp
+	-$(2)
+endef
 
 mismatch: mismatch-trim mismatch-spread
 	$(MAKE) mismatch-report
 
 mismatch-trim: netlists venv
-	-signoff sim signoff/gatsen.toml trim --corner tt,slow_cold,fast_hot --samples 30 -j $(JOBS) --out $(MISMATCH)/trim
+	$(call population,trim,signoff sim signoff/gatsen.toml trim --corner tt$(comma)slow_cold$(comma)fast_hot \
+	  --samples $(TRIM_SAMPLES) -j $(JOBS) --out $(MISMATCH)/trim)
 
 mismatch-spread: netlists venv
-	-signoff sim signoff/gatsen.toml spread --corner tt --samples 200 -j $(JOBS) --out $(MISMATCH)/spread_tt
-	-signoff sim signoff/gatsen.toml spread --corner slow_cold,fast_hot --samples 50 -j $(JOBS) --out $(MISMATCH)/spread_corners
+	$(call population,spread_tt,signoff sim signoff/gatsen.toml spread --corner tt --samples $(SPREAD_TT) \
+	  -j $(JOBS) --out $(MISMATCH)/spread_tt)
+	$(call population,spread_corners,signoff sim signoff/gatsen.toml spread --corner slow_cold$(comma)fast_hot \
+	  --samples $(SPREAD_CORNER) -j $(JOBS) --out $(MISMATCH)/spread_corners)
 
 mismatch-report: venv
-	$(PYTHON) benches/mismatch.py --runs $(MISMATCH) --out doc/mismatch.rst
+	$(PYTHON) benches/mismatch.py --runs $(MISMATCH) --out doc/mismatch.rst --spread tt=$(SPREAD_TT) \
+	  --spread slow_cold=$(SPREAD_CORNER) --spread fast_hot=$(SPREAD_CORNER) --trim tt=$(TRIM_SAMPLES) \
+	  --trim slow_cold=$(TRIM_SAMPLES) --trim fast_hot=$(TRIM_SAMPLES)
 
 clean:
 	rm -rf build

@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from gatsen import measure  # noqa: E402
+from gatsen import measure, population, trim  # noqa: E402
 
 # Collector and emitter nodes of every npn13G2 group, as the supply and start-up decks save them
 NPN_GROUPS = {
@@ -17,6 +17,7 @@ NPN_GROUPS = {
     "reference Q1": ("v(xa.xloops.xref.e1)", None),
     "reference Q8": ("v(xa.xloops.xref.f)", None),
 }
+TRIM_POINTS = (0.0, 100.0)
 FOLDER = Path(os.environ.get("SIGNOFF_DIR", "."))
 
 
@@ -116,9 +117,63 @@ def startup():
             print(f"idd_ua = {-trace['i(vsupply)'][-1] * 1e6:.4f}")
 
 
+def label(temperature):
+    return f"{'m' if temperature < 0 else ''}{abs(temperature):g}c"
+
+
+def spread():
+    """Block voltages of one die at the trim points and the range ends, and the codes that would trim it."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    data = {}
+    for part in ("cold", "hot"):
+        sweep = table(f"spread_{part}.txt")
+        windows(sweep, vdd, "", "v(vp)")
+        for name, values in sweep.items():
+            data[name] = list(data.get(name, [])) + list(values.real)
+    temperatures = data["temp-sweep"]
+
+    def at(name, temperature):
+        return population.at_temperature(temperatures, data[name], temperature)
+
+    # Trim points
+    points = {}
+    for temperature in TRIM_POINTS:
+        vs, vp = at("v(vs)", temperature), at("v(vp)", temperature)
+        offset = at("v(inn)", temperature) - at("v(inp)", temperature)
+        reference = at("v(xref.e2)", temperature) - at("v(xref.f)", temperature)
+        points[temperature] = (vs + offset, vp - vs)
+        name = label(temperature)
+        print(f"vs_{name}_v = {vs:.6f}")
+        print(f"vp_{name}_v = {vp:.6f}")
+        print(f"vd_{name}_v = {vp - vs:.6f}")
+        print(f"reference_{name}_v = {reference:.6f}")
+        print(f"vos_{name}_mv = {offset * 1e3:.5f}")
+
+    # Range ends
+    for temperature in (-40.0, 125.0):
+        name = label(temperature)
+        print(f"vp_{name}_v = {at('v(vp)', temperature):.6f}")
+        print(f"reference_{name}_v = {at('v(xref.e2)', temperature) - at('v(xref.f)', temperature):.6f}")
+
+    # Ideal trim and the nearest codes
+    (low, (base_low, span_low)), (high, (base_high, span_high)) = sorted(points.items())
+    gain, fraction = population.ideal_trim(base_low, span_low, base_high, span_high, trim.target_v(low),
+                                           trim.target_v(high))
+    ratios = trim.Ratios.load()
+    gain_code = population.nearest_code(ratios.gain, gain)
+    offset_code = population.nearest_code(ratios.fraction, fraction)
+    print(f"gain_ideal = {gain:.6f}")
+    print(f"fraction_ideal = {fraction:.6f}")
+    print(f"gain_code = {gain_code}")
+    print(f"offset_code = {offset_code}")
+    print(f"gain_rail_codes = {population.rail_distance(gain_code, trim.GAIN_CODES[0], trim.GAIN_CODES[-1])}")
+    print(f"offset_rail_codes = {population.rail_distance(offset_code, trim.OFFSET_CODES[0], trim.OFFSET_CODES[-1])}")
+
+
 if __name__ == "__main__":
     try:
-        {"supply": supply, "noise": noise, "loop": loop, "psrr": psrr, "startup": startup}[sys.argv[1]]()
-    except (measure.MeasureError, KeyError, IndexError) as error:
+        {"supply": supply, "noise": noise, "loop": loop, "psrr": psrr, "startup": startup,
+         "spread": spread}[sys.argv[1]]()
+    except (measure.MeasureError, population.PopulationError, trim.TrimError, KeyError, IndexError) as error:
         print(f"Error: {error}")
         sys.exit(1)

@@ -73,3 +73,43 @@ def read_figures(path):
             raise PopulationError(f"{path} line {number}: {name} is {text}")
         figures.setdefault(name, []).append(value)
     return figures
+
+
+def ideal_trim(base_low, span_low, base_high, span_high, target_low, target_high):
+    """Loop gain G and ladder fraction f that put G·(base + f·span) on both targets.
+
+    base is VS + Vos and span is VD at each trim temperature.
+    """
+    values = (base_low, span_low, base_high, span_high, target_low, target_high)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise PopulationError(f"trim inputs {values} are not all finite numbers")
+    if target_low == 0:
+        raise PopulationError("the low trim target is 0 V")
+    ratio = target_high / target_low
+    denominator = ratio * span_low - span_high
+    if denominator == 0:
+        raise PopulationError("the ladder span does not separate the two trim points")
+    fraction = (base_high - ratio * base_low) / denominator
+    input_low = base_low + fraction * span_low
+    if input_low <= 0:
+        raise PopulationError(f"the op amp input at the low trim point would be {input_low:.4g} V")
+    return target_low / input_low, fraction
+
+
+def nearest_code(table, value):
+    """The code whose table entry lies nearest to value; the lower of two equally near codes wins."""
+    if not table:
+        raise PopulationError("the ratio table is empty")
+    if not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise PopulationError(f"{value!r} is not a finite number")
+    return min(sorted(table), key=lambda code: abs(table[code] - value))
+
+
+def at_temperature(temperatures, values, temperature, tolerance=1e-6):
+    """The value in a sweep at one temperature; a sweep that misses it is an error."""
+    if len(temperatures) != len(values):
+        raise PopulationError("temperatures and values differ in length")
+    matches = [value for point, value in zip(temperatures, values) if abs(point - temperature) <= tolerance]
+    if len(matches) != 1:
+        raise PopulationError(f"the sweep holds {len(matches)} points at {temperature:g} C, not one")
+    return float(matches[0])

@@ -58,3 +58,44 @@ def test_read_figures_refuses_missing_and_garbled_logs(tmp_path):
     log.write_text("vp_v = nan\n")
     with pytest.raises(population.PopulationError):
         population.read_figures(log)
+
+
+def test_ideal_trim_known_answer():
+    # Made from G = 1.6, f = 0.1: base + f span = 0.625 V at 0 C and 1.25 V at 100 C
+    gain, fraction = population.ideal_trim(0.525, 1.0, 1.15, 1.0, 1.0, 2.0)
+    assert gain == pytest.approx(1.6)
+    assert fraction == pytest.approx(0.1)
+
+
+def test_ideal_trim_follows_the_offset_sign():
+    _, fraction = population.ideal_trim(0.725, 1.0, 1.35, 1.0, 1.0, 2.0)
+    assert fraction == pytest.approx(-0.1)
+
+
+@pytest.mark.parametrize("values", [(0.5, 1.0, 1.0, 2.0, 1.0, 2.0), (float("nan"), 1.0, 1.15, 1.0, 1.0, 2.0),
+                                    (None, 1.0, 1.15, 1.0, 1.0, 2.0), (0.5, 1.0, -2.0, 1.0, 1.0, 2.0)])
+def test_ideal_trim_refuses_garbled_or_singular_input(values):
+    with pytest.raises(population.PopulationError):
+        population.ideal_trim(*values)
+
+
+def test_nearest_code():
+    table = {-1: 1.50, 0: 1.60, 1: 1.70}
+    assert population.nearest_code(table, 1.64) == 0
+    assert population.nearest_code(table, 1.66) == 1
+    assert population.nearest_code(table, 9.0) == 1
+    assert population.nearest_code(table, 1.65) == 0
+
+
+@pytest.mark.parametrize("table, value", [({}, 1.0), ({0: 1.0}, float("nan")), ({0: 1.0}, "1.0")])
+def test_nearest_code_refuses_empty_table_or_garbled_value(table, value):
+    with pytest.raises(population.PopulationError):
+        population.nearest_code(table, value)
+
+
+def test_at_temperature():
+    assert population.at_temperature([25.0, 0.0, -5.0], [3.0, 2.0, 1.0], 0.0) == 2.0
+    with pytest.raises(population.PopulationError):
+        population.at_temperature([25.0, 5.0], [3.0, 2.0], 0.0)
+    with pytest.raises(population.PopulationError):
+        population.at_temperature([25.0, 0.0], [3.0], 0.0)
