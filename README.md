@@ -130,6 +130,7 @@ Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that fa
 | `make netlists` | netlists the xschem leaf cells into `build/spice/` |
 | `make ratios` | writes `xschem/gatsen_trim.sch` and `gatsen/ratios.csv` again from `xschem/gen_trim.py`, whose centres and ranges are constants at its top |
 | `make crossings` | runs every bench once at the crossings that the corners do not name and writes `doc/crossings.rst`; outside CI |
+| `make mismatch` | runs the spread bench on 200 fixed-seed samples at tt and 50 at slow_cold and fast_hot, and the trim bench on 30 a corner, then writes `doc/mismatch.rst`; outside CI, about 2.5 hours at `JOBS=4` (`mismatch-trim`, `mismatch-spread` and `mismatch-report` run one part) |
 | `.ci/run` | installs what CI needs, runs `make test`, prints `signoff/pending`, each bench's minutes and the run time |
 
 The make targets create a virtual environment in `.venv` with the Python packages of `requirements.txt`.

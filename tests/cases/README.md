@@ -11,3 +11,6 @@ Inputs written for the project's own tests.
 | readings_chuck.csv | trial readings at codes 0/0, 16/0, 0/32 and -16/-32 taken at a chuck temperature of 100.4 C, then -0.2 C, made from the known line (codes 5/-7) at those temperatures, and one check reading at 27.3 C |
 | readings_repeated.csv | readings at -0.2 and 100.4 C in which the insertion near 0 C reads codes 16/0 twice, the second time at 0.3 C |
 | crossings_sim.log | the output of a crossing run: figure lines of two benches, a failed run, two met rows and one row not measured |
+| mismatch_spread.log | the figures that the spread bench's post script printed for one die (slow_cold sample 1 of a two-sample run at commit fbf60a1's bench) |
+| mismatch_trim.log | the output of the trim bench at tt without mismatch (run at commit b300770), figures and all |
+| mismatch_trim_error.log | a trim bench output cut short by a VP window error |
