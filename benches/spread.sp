@@ -17,8 +17,21 @@ XRstringtop out inn 0 rppd w=0.5e-6 l=30e-6 b=25
 XRstringbottom inn 0 0 rppd w=0.5e-6 l=30e-6 b=39
 .include load.spi
 
-* Running state
-.include running.spi
+* Running state, as running.spi makes it but with a nodeset on every node
+* With VP and the reference alone nodeset, about one die in seven (tt samples 4, 8 and 13) failed the first
+* operating point at 25 C: the reference's npn13G2 self-heating went to NaN. This small circuit stays fast with
+* every node set.
+.control
+if not $?running
+  option maxord=1 trtol=0.7 abstol=1e-10 reltol=1e-3
+  tran 1u 40u uic
+  wrnodev ramp.ic
+  shell sed -n -e "s/^[.]ic /.nodeset /" -e "w running.sp" ramp.ic run.sp
+  set running
+  source running.sp
+  quit
+end
+.endc
 
 .control
 set wr_singlescale
