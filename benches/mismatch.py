@@ -232,10 +232,12 @@ def report(root, spread_plan, trim_plan, ratios, when):
     for part in PARTS:
         stamp = stamps.get(part)
         rows.append([f"``{stamp['command']}``", stamp["commit"], stamp["date"]] if stamp else
-                    [f"{part}: no record", "", ""])
+                    [f"{part}: no record", "none", "none"])
     text += table(["command", "commit", "started"], rows) + [""]
-    text += wrap("``make mismatch`` runs all three with at most four ngspice runs at once (``JOBS``), then writes "
-                 "this file. The trim part also runs each corner once without mismatch (nominal).")
+    text += wrap("``make mismatch`` runs all three parts with at most ``JOBS`` ngspice runs at once, then writes this "
+                 "file. Its sample counts are make variables (``SPREAD_TT``, ``SPREAD_CORNER``, ``TRIM_SAMPLES``), "
+                 "and the table gives those of the runs above. The trim part also runs each corner once without "
+                 "mismatch (nominal).")
     text += table(["corner", "process", "VDD (V)", "res, cap, hbt", "spread dice", "trim dice"],
                   [[name, known[name]["process"], f"{known[name]['vdd']:.1f}", known[name]["res"],
                     str(spread_plan.get(name, 0)), str(trim_plan.get(name, 0))]
@@ -267,7 +269,8 @@ def report(root, spread_plan, trim_plan, ratios, when):
     # Rails
     text += heading("Distance to the rails")
     text += wrap(f"The gain code runs from {trim.GAIN_CODES[0]} to {trim.GAIN_CODES[-1]} and the offset code from "
-                 f"{trim.OFFSET_CODES[0]} to {trim.OFFSET_CODES[-1]}. The table gives the die nearest to each rail.")
+                 f"{trim.OFFSET_CODES[0]} to {trim.OFFSET_CODES[-1]}. The table gives the die nearest to each rail "
+                 f"and mean ±{COVER_SIGMAS} sigma of the code.")
     rows = []
     for corner in known:
         for bench, samples, plan in (("spread", spread_samples, spread_plan), ("trim", trim_samples, trim_plan)):
@@ -278,13 +281,14 @@ def report(root, spread_plan, trim_plan, ratios, when):
                 if margins is None:
                     continue
                 low, low_where, to_low, high, high_where, to_high = margins
+                cover = figure_spread(samples, corner, name).covers(COVER_SIGMAS)
                 rows.append([corner, bench, name.replace("_", " "), f"{low} ({low_where})", str(to_low),
-                             f"{high} ({high_where})", str(to_high)])
+                             f"{high} ({high_where})", str(to_high), f"{cover[0]:.1f} to {cover[1]:.1f}"])
                 for distance, where in ((to_low, low_where), (to_high, high_where)):
                     if distance == 0:
                         problems.append(f"{bench} {where}: {name.replace('_', ' ')} on its rail")
     text += table(["corner", "bench", "code", "lowest (die)", "codes to the low rail", "highest (die)",
-                   "codes to the high rail"], rows) + [""]
+                   "codes to the high rail", f"mean ±{COVER_SIGMAS} sigma"], rows) + [""]
 
     # Table cover
     text += heading(f"Table cover at ±{COVER_SIGMAS} sigma")

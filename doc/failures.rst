@@ -201,3 +201,11 @@ Windows that refused a working die
    125 C over +-5 sigma, and VP from about 1.2 to 2.5 V. The windows are now 10 to 150 mV and 0.8 V to
    VDD - 0.1 V, which a circuit at zero current still misses by far. ``tests/test_windows.py`` holds both
    population ends and the zero-current values to them.
+
+Spread bench operating point after the ramp
+   The spread bench first loaded its circuit again with nodesets on VP and the reference resistor's ends only,
+   as the other benches do. Three of the first twenty tt mismatch samples (4, 8 and 13) then failed the first
+   operating point at 25 C. The ramp had reached the running state, but the self-heating of the reference's
+   npn13G2 went to NaN, and gmin and source stepping failed. The spread bench holds only the reference, the
+   sensing cell and the op amp, so it now sets a nodeset on every node of the ramp's end. The dice that
+   converged before give the same figures, sample 4 now converges, and a die still takes about 12 s.
