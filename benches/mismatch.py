@@ -136,12 +136,23 @@ def rail_margins(samples, corner, name):
             int(result.high), result.high_where, codes[-1] - int(result.high))
 
 
-def table_cover(result, values, sigmas=COVER_SIGMAS):
-    """mean ± sigmas·sigma of a ratio, and the codes that a table of evenly spaced entries leaves beyond each end."""
+def code_of(table, value):
+    """A ratio as a fractional code, interpolated between a rising table's entries and carried on past its ends."""
+    codes = sorted(table)
+    values = [table[code] for code in codes]
+    if len(codes) < 2 or any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise ReportError("a ratio table must hold two or more entries that rise with the code")
+    index = 1
+    while index < len(codes) - 1 and values[index] < value:
+        index += 1
+    share = (value - values[index - 1]) / (values[index] - values[index - 1])
+    return codes[index - 1] + share * (codes[index] - codes[index - 1])
+
+
+def table_cover(result, table, sigmas=COVER_SIGMAS):
+    """mean ± sigmas·sigma of a ratio, and the codes that the table leaves beyond each end of it."""
     low, high = result.covers(sigmas)
-    first, last = min(values), max(values)
-    step = (last - first) / (len(values) - 1)
-    return low, high, (low - first) / step, (last - high) / step
+    return low, high, code_of(table, low) - min(table), max(table) - code_of(table, high)
 
 
 def window_of(kind, vdd):
@@ -214,8 +225,9 @@ def report(root, spread_plan, trim_plan, ratios, when):
                  f"corner. The operating-point windows that every bench checks must hold mean ±{WINDOW_SIGMAS} sigma.")
     text += wrap(f"This file is generated. ``make mismatch-report`` (``benches/mismatch.py``) wrote it on {when} from "
                  "the runs listed below. Every figure comes from ngspice simulations of the schematic, each analog "
-                 "block as transistors netlisted from xschem, with the kit's mismatch models and signoff's fixed "
-                 "seeds (seed × 10000 + sample + 1).")
+                 "block as transistors netlisted from xschem, with the kit's mismatch models. signoff fixes the seeds: "
+                 "sample k runs with the same ngspice seed at every corner, so the dice of slow_cold and fast_hot are "
+                 "the first draws of tt under another process corner.")
 
     # How it was run
     text += heading("Runs")
@@ -293,16 +305,16 @@ def report(root, spread_plan, trim_plan, ratios, when):
     # Table cover
     text += heading(f"Table cover at ±{COVER_SIGMAS} sigma")
     text += wrap(f"Mean ±{COVER_SIGMAS} sigma of the spread bench's ideal G and f against the range of each ratio "
-                 "table. The spare codes are the steps of an evenly spaced table left beyond each end; a negative "
-                 "number means that the range leaves the table.")
+                 "table. The spare codes are the table's steps left beyond each end of that range, interpolated between "
+                 "entries; a negative number means that the range leaves the table.")
     rows = []
     for corner in spread_plan:
-        for name, label, values in (("gain_ideal", "G", ratios.gain.values()),
-                                    ("fraction_ideal", "f", ratios.fraction.values())):
+        for name, label, entries in (("gain_ideal", "G", ratios.gain), ("fraction_ideal", "f", ratios.fraction)):
             result = figure_spread(spread_samples, corner, name)
             if result is None:
                 continue
-            low, high, spare_low, spare_high = table_cover(result, list(values))
+            low, high, spare_low, spare_high = table_cover(result, entries)
+            values = entries.values()
             rows.append([corner, label, number(low), number(high), number(min(values)), number(max(values)),
                          f"{spare_low:.1f}", f"{spare_high:.1f}"])
             if min(spare_low, spare_high) < 0:

@@ -109,12 +109,26 @@ def test_spread_leaves_failed_samples_out(tmp_path):
 
 def test_table_cover_counts_spare_codes():
     spread = mismatch.population.spread({"a": 1.61, "b": 1.63})
-    values = [1.5 + 0.02 * index for index in range(11)]
-    low, high, spare_low, spare_high = mismatch.table_cover(spread, values)
+    table = {code: 1.5 + 0.02 * (code + 5) for code in range(-5, 6)}
+    low, high, spare_low, spare_high = mismatch.table_cover(spread, table)
     sigma = 0.02 / 2 ** 0.5
     assert low == pytest.approx(1.62 - 4 * sigma)
     assert spare_low == pytest.approx((1.62 - 4 * sigma - 1.5) / 0.02)
     assert spare_high == pytest.approx((1.7 - 1.62 - 4 * sigma) / 0.02)
+
+
+def test_code_of_interpolates_and_runs_past_the_ends():
+    table = {-1: 1.0, 0: 1.1, 1: 1.3}
+    assert mismatch.code_of(table, 1.2) == pytest.approx(0.5)
+    assert mismatch.code_of(table, 1.05) == pytest.approx(-0.5)
+    assert mismatch.code_of(table, 0.8) == pytest.approx(-3.0)
+    assert mismatch.code_of(table, 1.5) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("table", [{0: 1.0}, {0: 1.2, 1: 1.1}, {0: 1.0, 1: 1.0}])
+def test_code_of_refuses_a_short_or_falling_table(table):
+    with pytest.raises(mismatch.ReportError):
+        mismatch.code_of(table, 1.0)
 
 
 def test_windows_follow_vdd():
