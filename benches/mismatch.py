@@ -227,7 +227,9 @@ def report(root, spread_plan, trim_plan, ratios, when):
                  "the runs listed below. Every figure comes from ngspice simulations of the schematic, each analog "
                  "block as transistors netlisted from xschem, with the kit's mismatch models. signoff fixes the seeds: "
                  "sample k runs with the same ngspice seed at every corner, so the dice of slow_cold and fast_hot are "
-                 "the first draws of tt under another process corner.")
+                 "the first draws of tt under another process corner. The spread and trim benches hold different "
+                 "circuits, so one seed gives their devices different draws, and the two benches are compared as "
+                 "populations, not die by die.")
 
     # How it was run
     text += heading("Runs")
@@ -258,7 +260,9 @@ def report(root, spread_plan, trim_plan, ratios, when):
     # Code spread
     text += heading("Code spread")
     text += wrap("The spread bench gives the ideal G and f of each die and the codes nearest to them. The trim bench "
-                 "gives the codes that the trim procedure chose, with the trim network's mismatch included.")
+                 "gives the codes that the trim procedure chose, with the trim network's mismatch included. Code 0 "
+                 f"of the tables gives G = {ratios.gain[0]:.4f} and f = {ratios.fraction[0]:.4f}, the design centres "
+                 "of ``xschem/gen_trim.py``.")
     rows = []
     quantities = [("spread", "gain_ideal", "G", 4), ("spread", "fraction_ideal", "f", 4),
                   ("spread", "gain_code", "gain code", 3), ("spread", "offset_code", "offset code", 3),
