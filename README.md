@@ -130,7 +130,7 @@ Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that fa
 | `make netlists` | netlists the xschem leaf cells into `build/spice/` |
 | `make ratios` | writes `xschem/gatsen_trim.sch` and `gatsen/ratios.csv` again from `xschem/gen_trim.py`, whose centres and ranges are constants at its top |
 | `make crossings` | runs every bench once at the crossings that the corners do not name and writes `doc/crossings.rst`; outside CI |
-| `make mismatch` | runs the spread bench on 200 fixed-seed samples at tt and 50 at slow_cold and fast_hot, and the trim bench on 30 a corner, then writes `doc/mismatch.rst`; outside CI, about 2.5 hours at `JOBS=4` (`mismatch-trim`, `mismatch-spread` and `mismatch-report` run one part) |
+| `make mismatch` | runs the spread bench on 200 fixed-seed samples at tt and 50 at slow_cold and fast_hot, and the trim bench on 30 a corner, then writes `doc/mismatch.rst`; outside CI, 2.5 to 4 hours at `JOBS=4` as the machine's load goes (`mismatch-trim`, `mismatch-spread` and `mismatch-report` run one part) |
 | `.ci/run` | installs what CI needs, runs `make test`, prints `signoff/pending`, each bench's minutes and the run time |
 
 The make targets create a virtual environment in `.venv` with the Python packages of `requirements.txt`.
@@ -146,7 +146,8 @@ through their source resistances, then loads its circuit again with the state re
 and the ends of the reference resistor (`benches/running.spi`, and the same steps in `benches/trim.py`).
 Its figures come from its own DC, AC, noise or transient analyses after that. Before a figure is printed,
 every operating point is held to windows (`gatsen/measure.py`) that refuse a circuit at zero current
-and hold the mismatch population.
+and hold the mismatch population. The spread bench (`benches/spread.sp`) sets a nodeset on every node of
+its smaller circuit, because with three nodesets about one die in seven failed its first operating point.
 
 ## Where things are
 
