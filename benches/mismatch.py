@@ -231,6 +231,9 @@ def report(root, spread_plan, trim_plan, ratios, when):
                  "circuits, so one seed gives their devices different draws, and the two benches are compared as "
                  "populations, not die by die.")
 
+    summary_at = len(text)
+    nearest, errors = {}, {}
+
     # How it was run
     text += heading("Runs")
     text += wrap("The spread bench (``benches/spread.sp``) ramps the supply from 0 V, joins the reference, the sensing "
@@ -300,7 +303,9 @@ def report(root, spread_plan, trim_plan, ratios, when):
                 cover = figure_spread(samples, corner, name).covers(COVER_SIGMAS)
                 rows.append([corner, bench, name.replace("_", " "), f"{low} ({low_where})", str(to_low),
                              f"{high} ({high_where})", str(to_high), f"{cover[0]:.1f} to {cover[1]:.1f}"])
-                for distance, where in ((to_low, low_where), (to_high, high_where)):
+                for distance, where, rail in ((to_low, low_where, "low"), (to_high, high_where, "high")):
+                    if name not in nearest or distance < nearest[name][0]:
+                        nearest[name] = (distance, f"{bench} bench, {where}, {rail} rail")
                     if distance == 0:
                         problems.append(f"{bench} {where}: {name.replace('_', ' ')} on its rail")
     text += table(["corner", "bench", "code", "lowest (die)", "codes to the low rail", "highest (die)",
@@ -341,6 +346,9 @@ def report(root, spread_plan, trim_plan, ratios, when):
         rows.append([corner, str(len(good(trim_samples, corner))), f"{trimmed[0]:.3f} ({trimmed[1]})",
                      number(result.mean if result else None), f"{untrimmed[0]:.2f} ({untrimmed[1]})",
                      f"{nominal.figures['err_max_c']:.3f}" if nominal and not nominal.reason else "failed"])
+        for key, pick in (("trimmed", trimmed), ("untrimmed", untrimmed)):
+            if key not in errors or pick[0] > errors[key][0]:
+                errors[key] = pick
         if trimmed[0] > 2.5:
             notes.append(f"{trimmed[1]} misses the 2.5 C limit after trim with {trimmed[0]:.3f} C")
     text += table(["corner", "dice", "worst after trim, C (die)", "mean after trim, C", "worst untrimmed, C (die)",
@@ -394,6 +402,23 @@ def report(root, spread_plan, trim_plan, ratios, when):
     if not problems and not notes:
         text += wrap(f"No code reached a rail, mean ±{COVER_SIGMAS} sigma of G and f lies inside both tables, and every "
                      f"window holds mean ±{WINDOW_SIGMAS} sigma.")
+    # Summary
+    summary = heading("Summary")
+    for name, (distance, where) in nearest.items():
+        summary += [f"- The die nearest to a rail of the {name.replace('_', ' ')} came within {distance} codes of it "
+                    f"({where})."]
+    cover = [note for note in notes if "table" in note]
+    summary += [f"- Mean ±{COVER_SIGMAS} sigma of G and f lies inside both tables at every corner." if not cover else
+                f"- {'; '.join(cover).capitalize()}."]
+    if errors:
+        summary += [f"- The worst error after trim is {errors['trimmed'][0]:.3f} C ({errors['trimmed'][1]}), and the "
+                    f"worst without trim {errors['untrimmed'][0]:.2f} C ({errors['untrimmed'][1]})."]
+    windows = [note for note in notes if "window" in note]
+    summary += [f"- Every window holds mean ±{WINDOW_SIGMAS} sigma." if not windows else
+                f"- {'; '.join(windows).capitalize()}."]
+    runs = len(spread_samples) + len(trim_samples)
+    summary += [f"- {len(failed)} of {runs} runs failed." if failed else f"- None of the {runs} runs failed.", ""]
+    text[summary_at:summary_at] = summary
     failures = [f"{sample.bench} {sample.name}: {sample.reason}" for sample in failed]
     return "\n".join(text).rstrip() + "\n", failures + problems
 

@@ -158,6 +158,8 @@ def test_report_of_a_good_population(tmp_path):
     assert mismatch.main(population(tmp_path)) == 0
     text = (tmp_path / "mismatch.rst").read_text()
     assert "No run failed." in text
+    assert "None of the 5 runs failed." in text
+    assert "came within 27 codes of it (spread bench, tt sample 2, low rail)" in text
     assert "``make trim``" in text
 
 
