@@ -74,6 +74,10 @@ schematic. It was made by `make line` and committed with 8d71885, before the sta
 which does not touch the trim bench; its largest trimmed error, 1.09 C, is the one that the run above gives
 at tt.
 
+`doc/mismatch.rst` records a longer mismatch population on the schematic (`make mismatch`): the code spread of
+300 dice, the distance of the worst die to each code rail, and the trimmed error and operating-point windows of
+54 trimmed dice.
+
 ## Ports of gatsen_analog
 
 | port | direction | function |
