@@ -9,8 +9,10 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 NETLISTS := $(CELLS:%=build/spice/%.spice) build/spice/gatsen_core.spice
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT := build/layout/gatsen_core.gds
+comma := ,
 
-.PHONY: all netlists venv layout plot test pytest signoff line ratios psrr-paths crossings headroom clean
+.PHONY: all netlists venv layout plot test pytest signoff line ratios psrr-paths crossings headroom mismatch \
+	mismatch-trim mismatch-spread mismatch-report clean
 
 all: netlists
 
@@ -84,6 +86,40 @@ headroom: netlists venv
 	printf '%s\n' 'include = "signoff/gatsen.toml"' '[[corner]]' 'name = "ss_3v0_125c"' 'process = "ss"' \
 	  'vdd = 3.0' 'temp = 125' 'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' 'params = {vddd = 1.08}' > build/headroom.toml
 	signoff sim build/headroom.toml headroom --corner ss_3v0_125c --schematic --samples 30 -j 2 --out build/signoff/headroom
+
+# Mismatch population outside CI: write doc/mismatch.rst from the spread and trim benches' samples.
+# A failed sample must not stop the other parts, so the report judges the runs (JOBS ngspice runs at once)
+JOBS ?= 4
+MISMATCH := build/mismatch
+SPREAD_TT := 200
+SPREAD_CORNER := 50
+TRIM_SAMPLES := 30
+
+# Note a part's command, commit and date for the report, then run it
+define population
+	@mkdir -p $(MISMATCH)
+	@printf 'command: %s\ncommit: %s\ndate: %s\n' '$(2)' "$$(git rev-parse --short HEAD)" \
+	  "$$(date -u '+%Y-%m-%d %H:%M UTC')" > $(MISMATCH)/$(1).stamp
+	-$(2)
+endef
+
+mismatch: mismatch-trim mismatch-spread
+	$(MAKE) mismatch-report
+
+mismatch-trim: netlists venv
+	$(call population,trim,signoff sim signoff/gatsen.toml trim --corner tt$(comma)slow_cold$(comma)fast_hot \
+	  --samples $(TRIM_SAMPLES) -j $(JOBS) --out $(MISMATCH)/trim)
+
+mismatch-spread: netlists venv
+	$(call population,spread_tt,signoff sim signoff/gatsen.toml spread --corner tt --samples $(SPREAD_TT) \
+	  -j $(JOBS) --out $(MISMATCH)/spread_tt)
+	$(call population,spread_corners,signoff sim signoff/gatsen.toml spread --corner slow_cold$(comma)fast_hot \
+	  --samples $(SPREAD_CORNER) -j $(JOBS) --out $(MISMATCH)/spread_corners)
+
+mismatch-report: venv
+	$(PYTHON) benches/mismatch.py --runs $(MISMATCH) --out doc/mismatch.rst --spread tt=$(SPREAD_TT) \
+	  --spread slow_cold=$(SPREAD_CORNER) --spread fast_hot=$(SPREAD_CORNER) --trim tt=$(TRIM_SAMPLES) \
+	  --trim slow_cold=$(TRIM_SAMPLES) --trim fast_hot=$(TRIM_SAMPLES)
 
 clean:
 	rm -rf build

@@ -194,6 +194,14 @@ Ramp to the running state stalling
    bench's settings, which ran every bench at tt, slow_cold and fast_hot and at the crossings named in
    ``doc/crossings.rst``.
 
+Spread bench operating point after the ramp
+   The spread bench first loaded its circuit again with nodesets on VP and the reference resistor's ends only,
+   as the other benches do. Three of the first twenty tt mismatch samples (4, 8 and 13) then failed the first
+   operating point at 25 C. The ramp had reached the running state, but the self-heating of the reference's
+   npn13G2 went to NaN, and gmin and source stepping failed. The spread bench holds only the reference, the
+   sensing cell and the op amp, so it now sets a nodeset on every node of the ramp's end. The dice that
+   converged before give the same figures, sample 4 now converges, and a die still takes about 12 s.
+
 Nodesets on every node
    The supply bench loaded again with a nodeset on each of its 856 nodes gave the old figures but took 17.5
    minutes at tt in place of 5.0. ngspice applies nodesets again at each restart of a sweep (a new code pair
@@ -251,3 +259,4 @@ Whole sensor on the extracted core with every node seeded
    sweep from 25 to -40 C then needed gmin stepping at every restart, and the run passed its 20-minute limit
    before a figure. With the same change, the loop bench's ramp stopped at its first time point with NaN in
    the reference's Q1. The whole sensor's rows therefore stay on the schematic of gatsen_core.
+

@@ -9,8 +9,9 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 
-# Design centres and trim ranges, from the mismatch run recorded in doc/mismatch.rst; after a change, run
-# `make ratios`, which writes gatsen_trim.sch and gatsen/ratios.csv again
+# Design centres and trim ranges, from a 67-sample mismatch run at tt; the run in doc/mismatch.rst puts the
+# means within one code of them. After a change, run `make ratios`, which writes gatsen_trim.sch and
+# gatsen/ratios.csv again
 GAIN_CENTRE = 1.660     # loop gain at gain code 0
 GAIN_RANGE = 0.08       # relative move of the tap fraction at gain code -32 (a step of 0.25 %)
 GAIN_BITS = 6           # two's complement, -32..31

@@ -74,6 +74,10 @@ schematic. It was made by `make line` and committed with 8d71885, before the sta
 which does not touch the trim bench; its largest trimmed error, 1.09 C, is the one that the run above gives
 at tt.
 
+`doc/mismatch.rst` records a longer mismatch population on the schematic (`make mismatch`): the code spread of
+300 dice, the distance of the worst die to each code rail, and the trimmed error and operating-point windows of
+54 trimmed dice.
+
 ## Ports of gatsen_analog
 
 | port | direction | function |
@@ -160,6 +164,7 @@ Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that fa
 | `make ratios` | writes `xschem/gatsen_trim.sch` and `gatsen/ratios.csv` again from `xschem/gen_trim.py`, whose centres and ranges are constants at its top |
 | `make crossings` | runs every bench once at the crossings that the corners do not name and writes `doc/crossings.rst`; outside CI |
 | `make headroom` | the margin over saturation of the sensing cell's bias devices at ss, 3.0 V and 125 C, 30 mismatch samples, on the schematic; outside CI |
+| `make mismatch` | runs the spread bench on 200 fixed-seed samples at tt and 50 at slow_cold and fast_hot, and the trim bench on 30 a corner, then writes `doc/mismatch.rst`; outside CI, 2.5 to 4 hours at `JOBS=4` as the machine's load goes (`mismatch-trim`, `mismatch-spread` and `mismatch-report` run one part) |
 | `.ci/run` | installs what CI needs, runs `make test`, prints `signoff/pending`, each bench's minutes and the run time |
 
 The make targets create a virtual environment in `.venv` with the Python packages of `requirements.txt`.
@@ -175,7 +180,8 @@ through their source resistances, then loads its circuit again with the state re
 and the ends of the reference resistor (`benches/running.spi`, and the same steps in `benches/trim.py`).
 Its figures come from its own DC, AC, noise or transient analyses after that. Before a figure is printed,
 every operating point is held to windows (`gatsen/measure.py`) that refuse a circuit at zero current
-and hold the mismatch population.
+and hold the mismatch population. The spread bench (`benches/spread.sp`) sets a nodeset on every node of
+its smaller circuit, because with three nodesets about one die in seven failed its first operating point.
 
 ## Where things are
 
