@@ -4,10 +4,9 @@ Gatsen spread bench
 Vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
 Rsupply supply vdd 0.5
 
-* Reference, sensing cell and op amp as gatsen_analog joins them
+* Reference and core (sensing cell and op amp) as gatsen_analog joins them
 Xref vdd 0 ibs ibo iref_t gatsen_ref
-Xsense vdd 0 ibs vs vp vp gatsen_sense
-Xopamp vdd 0 ibo inp inn out gatsen_opamp
+Xcore vdd 0 ibs ibo vs vp vp inp inn out gatsen_core
 
 * The op amp's loop: a 1 Mohm ladder from VS to VP tapped at the offset centre (0.086) and a 1 Mohm string
 * from OUT at the gain centre (1.66), each one long rppd a side, so that VS, VP and OUT carry their normal loads
