@@ -70,9 +70,8 @@ the row asks. "Worst" is the figure nearest its limit and "where" the corner tha
 | model against transistors, controller bench, reset test, flow | | not built | | open in `signoff/pending` |
 
 `doc/plots/line.png` shows OUT and its error against temperature at tt, code 0/0 and after the trim, on the
-schematic. It was made by `make line` and committed with 8d71885, before the start-up bench's last change,
-which does not touch the trim bench; its largest trimmed error, 1.09 C, is the one that the run above gives
-at tt.
+schematic. `make line` made it at commit 3be7b63: the trim chose codes 1/1, and the largest trimmed error is
+1.23 C, at -40 C.
 
 `doc/mismatch.rst` records a longer mismatch population on the schematic (`make mismatch`): the code spread of
 300 dice, the distance of the worst die to each code rail, and the trimmed error and operating-point windows of
