@@ -260,3 +260,15 @@ Whole sensor on the extracted core with every node seeded
    before a figure. With the same change, the loop bench's ramp stopped at its first time point with NaN in
    the reference's Q1. The whole sensor's rows therefore stay on the schematic of gatsen_core.
 
+
+Whole sensor on the extracted core from a finer ramp
+   The loop bench at tt on the extracted core (commit 3be7b63 with the layout key of gatsen_core, a nodeset
+   on every node of the ramp's end, and a largest ramp step of 10 ns) passed its ramp. Its operating points
+   then fell into the circuit's state at zero current in two of the five that it solved: gain code +31 at
+   -40 C (VP 0.135 V) and gain code -32 at 27 C (VP 0.164 V), which the windows refuse. At 27 C each operating
+   point failed gmin and source stepping and needed ngspice's transient operating point, and the run passed
+   its 30-minute limit after two of the nine. Where the circuit ran, the gain loop's margin was 78.5 deg (gain
+   code -32, -40 C), 79.2 deg (follower, -40 C) and 83.2 deg (gain code +31, 27 C), and the cell loop's 89.9
+   deg (27 C). A nodeset from one ramp does not hold the extracted core off its zero-current state at another
+   temperature, so the whole sensor's rows stay on the schematic of gatsen_core after the three attempts
+   above.
