@@ -75,9 +75,9 @@ psrr-paths: netlists venv
 	signoff sim signoff/gatsen.toml psrr_paths --corner slow_cold -j 1
 
 # Run every bench once at the crossings of the ranges, outside CI, and write doc/crossings.rst;
-# CROSSINGS and BENCHES, with commas, pick some of them
+# CROSSINGS and BENCHES, with commas, pick some of them, and REPORT names the file written in place of it
 crossings: netlists venv
-	$(PYTHON) benches/crossings.py $(if $(CROSSINGS),--corners $(CROSSINGS)) $(if $(BENCHES),--benches $(BENCHES))
+	$(PYTHON) benches/crossings.py $(if $(CROSSINGS),--corners $(CROSSINGS)) $(if $(BENCHES),--benches $(BENCHES)) $(if $(REPORT),--report $(REPORT))
 
 # Margin over saturation of the sensing cell's bias devices at ss, 3.0 V and 125 C, 30 mismatch samples,
 # on the schematic because the extracted core's devices are renumbered

@@ -107,6 +107,7 @@ def main():
     parser.add_argument("--benches", default=",".join(BENCHES))
     parser.add_argument("--corners", default=",".join(crossing[0] for crossing in CROSSINGS))
     parser.add_argument("--jobs", default="2")
+    parser.add_argument("--report", default=str(REPORT.relative_to(ROOT)))
     arguments = parser.parse_args()
     benches = [bench for bench in arguments.benches.split(",") if bench]
     corners = [corner for corner in arguments.corners.split(",") if corner]
@@ -137,8 +138,8 @@ def main():
 
     # Write the table of figures and failures
     text, failures = report(" ".join(command), status, lines, benches, corners)
-    REPORT.write_text(text)
-    print(f"crossings: wrote {REPORT.relative_to(ROOT)} with {len(failures)} failures")
+    (ROOT / arguments.report).write_text(text)
+    print(f"crossings: wrote {arguments.report} with {len(failures)} failures")
     return status
 
 
