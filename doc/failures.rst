@@ -191,8 +191,8 @@ Ramp to the running state stalling
    In second-order Gear the ramp stopped with 'timestep too small' at 2.5 us at sf, 3.0 V and 125 C, with NaN
    from a sensing-cell npn13G2. Backward Euler with the default truncation-error bound ran it there, but
    stalled at 0.3 us in the supply rejection bench at tt (gain code +31). The ramp now uses the start-up
-   bench's settings, which ran every bench at tt, slow_cold and fast_hot and at the crossings named in
-   ``doc/crossings.rst``.
+   bench's settings, with which every bench ran at tt, slow_cold and fast_hot. At the crossings the loop
+   bench's ramp then needed a smaller first step (below).
 
 Spread bench operating point after the ramp
    The spread bench first loaded its circuit again with nodesets on VP and the reference resistor's ends only,
@@ -218,6 +218,33 @@ Windows that refused a working die
    125 C over +-5 sigma, and VP from about 1.2 to 2.5 V. The windows are now 10 to 150 mV and 0.8 V to
    VDD - 0.1 V, which a circuit at zero current still misses by far. ``tests/test_windows.py`` holds both
    population ends and the zero-current values to them.
+
+Ramp failing its first time point at the crossings
+   The first ``make crossings`` run (commit 3be7b63, ``doc/crossings.rst``) ran every bench at the ten
+   crossings. The loop bench's ramp stopped at its first time point at eight of them, with NaN in the
+   self-heating of the reference's Q1, so neither loop row was measured there. A larger iteration limit
+   (itl4 = 100) did not help. From a first step of 1 ns in place of 100 ns the ramp at sf, 3.0 V and -40 C ran
+   through, so every bench's ramp now starts that way (``benches/running.spi`` and ``benches/trim.py``).
+
+Test mode 01 stalling at ff, 3.0 V and -40 C
+   In the same run the start-up bench stopped with 'timestep too small' 0.3 ns into switching test mode 01
+   in, in each of its three ATEST cases, so its current and start-up rows were not measured there. The pin
+   drivers stepped from 0 to 1.32 V with no edge, through 2 kohm into the level shifter. A larger iteration
+   limit and a largest step of 5 ns both stalled at the same point. With 0.5 pF of route and pin on each
+   driver, which gives edges of about 1 ns, the case ran through (``benches/harness.spi``).
+
+Follower operating point at ss, 3.6 V and -40 C
+   The loop bench at ss, 3.6 V and 125 C passed its 30-minute limit in the first run. Its operating point with
+   the follower at -40 C failed gmin stepping, source stepping and ngspice's transient operating point, and
+   each attempt took minutes. The same operating point failed from nodesets reached by a ramp at 27 C and at
+   -40 C, and nodesets on every node gave the zero-current state (VP 0.159 V). A transient in follower mode at
+   -40 C from the supply ramp settles normally (OUT 1.000 V, VP 1.300 V), so the circuit works there and only
+   the DC solution from a nodeset fails.
+
+Supply rejection at ss, 3.6 V and 125 C
+   The stretch row psrr_stretch gave 29.76 dB at 100 kHz at ss, 3.6 V and 125 C, against 30 dB, in the first
+   crossing run. At slow_cold the supply path bench puts the trim network lowest (34.9 dB at 125 C), and it was
+   not run at this crossing. The row gates nothing, and no attempt at this crossing has been made.
 
 Drawn core
 ----------
