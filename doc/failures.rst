@@ -224,7 +224,10 @@ Ramp failing its first time point at the crossings
    crossings. The loop bench's ramp stopped at its first time point at eight of them, with NaN in the
    self-heating of the reference's Q1, so neither loop row was measured there. A larger iteration limit
    (itl4 = 100) did not help. From a first step of 1 ns in place of 100 ns the ramp at sf, 3.0 V and -40 C ran
-   through, so every bench's ramp now starts that way (``benches/running.spi`` and ``benches/trim.py``).
+   through, so every bench's ramp now starts that way (``benches/running.spi`` and ``benches/trim.py``). The
+   largest step first went down to 10 ns with it, which doubled the ramp's points. In the second crossing run,
+   with seven runs at once, the kernel then killed two loop benches for memory (3.7 and 4.3 GB). The largest
+   step is 0.8 us again, as before, and the ramp's vectors are dropped before the deck is loaded again.
 
 Test mode 01 stalling at ff, 3.0 V and -40 C
    In the same run the start-up bench stopped with 'timestep too small' 0.3 ns into switching test mode 01
