@@ -123,7 +123,8 @@ benches simulate the schematic. The drawn core alone is simulated from its extra
      - Serious
      - Every bench ramps both supplies from 0 V and starts from the state it reaches
        (``benches/running.spi`` and the same steps in ``benches/trim.py``).
-     - ``make crossings`` (``doc/crossings.rst``): every bench at sf and fs, 3.0 and 3.6 V, -40 and 125 C
+     - ``make crossings``: every bench at the ten crossings (``doc/crossings.rst``), then the start-up and loop
+       benches again after their fixes (``doc/crossings_rerun.rst``, ``doc/crossings_loop.rst``)
    * - DR18
      - The start-up bench took 23 to 31 minutes a corner and CI took 49 minutes.
      - Serious
