@@ -227,14 +227,16 @@ Ramp failing its first time point at the crossings
    through, so every bench's ramp now starts that way (``benches/running.spi`` and ``benches/trim.py``). The
    largest step first went down to 10 ns with it, which doubled the ramp's points. In the second crossing run,
    with seven runs at once, the kernel then killed two loop benches for memory (3.7 and 4.3 GB). The largest
-   step is 0.8 us again, as before, and the ramp's vectors are dropped before the deck is loaded again.
+   step is 0.8 us again, as before, and the ramp's vectors are dropped before the deck is loaded again. The
+   loop bench then met both its rows at nine crossings (``doc/crossings_loop.rst``); the tenth follows below.
 
 Test mode 01 stalling at ff, 3.0 V and -40 C
    In the same run the start-up bench stopped with 'timestep too small' 0.3 ns into switching test mode 01
    in, in each of its three ATEST cases, so its current and start-up rows were not measured there. The pin
    drivers stepped from 0 to 1.32 V with no edge, through 2 kohm into the level shifter. A larger iteration
    limit and a largest step of 5 ns both stalled at the same point. With 0.5 pF of route and pin on each
-   driver, which gives edges of about 1 ns, the case ran through (``benches/harness.spi``).
+   driver, which gives edges of about 1 ns, the case ran through (``benches/harness.spi``), and the start-up
+   bench met every row at all ten crossings (``doc/crossings_rerun.rst``).
 
 Follower operating point at ss, 3.6 V and -40 C
    The loop bench at ss, 3.6 V and 125 C passed its 30-minute limit in the first run. Its operating point with
