@@ -105,7 +105,7 @@ def main():
     # Ramp the supplies from 0 V at 25 C, then load again with the state reached as nodesets for every sweep
     # Ramp as the start-up bench does, because the default integration stalls as the npn13G2 leave zero current
     spice.command(f"option temp={START} maxord=1 trtol=0.7 abstol=1e-10 reltol=1e-3")
-    spice.command("tran 10n 40u 0 0.8u uic")
+    spice.command("tran 1u 40u uic")
     # Nodeset only the nodes that the windows read, because ngspice applies nodesets again at each restart of a sweep
     nodes = spice.node_voltages()
     missing = [name for name in RUNNING_NODES if name not in nodes]
