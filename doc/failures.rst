@@ -224,7 +224,9 @@ Ramp failing its first time point at the crossings
    crossings. The loop bench's ramp stopped at its first time point at eight of them, with NaN in the
    self-heating of the reference's Q1, so neither loop row was measured there. A larger iteration limit
    (itl4 = 100) did not help. From a first step of 1 ns in place of 100 ns the ramp at sf, 3.0 V and -40 C ran
-   through, so every bench's ramp now starts that way (``benches/running.spi`` and ``benches/trim.py``). The
+   through, so the ramp in ``benches/running.spi`` now starts that way. The trim bench's ramp took the same
+   step at first, and in CI at commit ea94fe8 its tt mismatch sample 9 then failed the transient operating
+   point of its first sweep, so the trim bench, which met its rows at every crossing, keeps its default step. The
    largest step first went down to 10 ns with it, which doubled the ramp's points. In the second crossing run,
    with seven runs at once, the kernel then killed two loop benches for memory (3.7 and 4.3 GB). The largest
    step is 0.8 us again, as before, and the ramp's vectors are dropped before the deck is loaded again. The
@@ -235,8 +237,11 @@ Test mode 01 stalling at ff, 3.0 V and -40 C
    in, in each of its three ATEST cases, so its current and start-up rows were not measured there. The pin
    drivers stepped from 0 to 1.32 V with no edge, through 2 kohm into the level shifter. A larger iteration
    limit and a largest step of 5 ns both stalled at the same point. With 0.5 pF of route and pin on each
-   driver, which gives edges of about 1 ns, the case ran through (``benches/harness.spi``), and the start-up
-   bench met every row at all ten crossings (``doc/crossings_rerun.rst``).
+   driver, which gives edges of about 1 ns, the case ran through, and the start-up bench met every row at all
+   ten crossings (``doc/crossings_rerun.rst``, commit 0fb9aa3). CI at commit ea94fe8 then failed with these
+   capacitors: at slow_cold the start-up bench's operating point for test mode 01 with ATEST low failed gmin,
+   source and transient stepping from the running state. The drivers are 2 kohm alone again, as in every CI
+   run before, and the stall at ff, 3.0 V and -40 C stays open in ``signoff/pending``.
 
 Follower operating point at ss, 3.6 V and -40 C
    The loop bench at ss, 3.6 V and 125 C passed its 30-minute limit in the first run. Its operating point with

@@ -174,7 +174,8 @@ The crossings are process sf and fs, each at 3.0 and 3.6 V and at -40 and 125 C,
 and ff at 3.0 V and -40 C. `make crossings CROSSINGS=sf_3v0_125c BENCHES=trim` runs a part of them, and the
 report then says which part was run; `REPORT=doc/FILE.rst` writes it to another file. `doc/crossings.rst` holds
 the run of every bench at every crossing, and `doc/crossings_rerun.rst` and `doc/crossings_loop.rst` the start-up
-and loop benches again after the fixes that the first run called for (`doc/failures.rst`, Benches).
+and loop benches again after the fixes that the first run called for. The start-up bench's fix was taken back
+because CI failed with it (`doc/failures.rst`, Benches).
 
 Every bench starts from a running state that it makes itself. It ramps both supplies from 0 V in 10 us
 through their source resistances (from a first time step of 1 ns, except in the trim bench), then loads its circuit again with the state reached as nodesets on VP
