@@ -106,13 +106,13 @@ def main():
     # Ramp as the start-up bench does, because the default integration stalls as the npn13G2 leave zero current
     spice.command(f"option temp={START} maxord=1 trtol=0.7 abstol=1e-10 reltol=1e-3")
     spice.command("tran 1u 40u uic")
-    # Nodeset only the nodes that the windows read, because ngspice applies nodesets again at each restart of a sweep
+    # Seed every node: from nodesets on the three windowed nodes alone, tt mismatch sample 9 failed its first point
     nodes = spice.node_voltages()
     missing = [name for name in RUNNING_NODES if name not in nodes]
     if missing:
         raise SpiceError(f"the ramp left no voltage for {', '.join(missing)}")
     start = folder / "nodeset.spi"
-    start.write_text("".join(f".nodeset v({name})={nodes[name]:.6g}\n" for name in RUNNING_NODES))
+    start.write_text("".join(f".nodeset v({name})={value:.6g}\n" for name, value in sorted(nodes.items())))
     deck.write_text(deck.read_text().replace(".end\n", f".include {start}\n.end\n"))
     spice.command(f"source {deck}")
 
