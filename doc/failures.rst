@@ -216,8 +216,9 @@ Trim bench sample at zero current after the wire loads left the leaves
    its trial sweep at 25 C failed gmin, source and transient stepping from the nodesets on VP and the reference
    resistor's ends. The same sample had trimmed in the mismatch run at commit 75f3371, before the drawn leaves
    dropped their estimated wire loads, which moves the ramp's end a little. Nodesets on every node of the ramp's
-   end, as the spread bench has, trimmed the sample (1.116 C) and left the nominal tt figure at 1.2284 C, and a
-   run took 4.6 minutes in place of about 5.6, so the trim bench now seeds every node.
+   end, as the spread bench has, trimmed the sample (1.116 C) and left the nominal tt figure at 1.2284 C. The
+   nominal run took 4.6 minutes with CI running beside it, no slower than before, so the trim bench now seeds
+   every node.
 
 Windows that refused a working die
    One mismatch sample of the review gave 90.1 mV across the reference resistor near 125 C, outside the 30 to
