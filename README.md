@@ -45,29 +45,35 @@ nominal line.
 
 ## Results
 
-Every figure is from the schematic: the whole circuit, every analog block as transistors, simulated by
-`signoff run signoff/gatsen.toml` in a clean clone of commit 869bdf4 (2026-12-24), at the corners tt (3.3 V,
-27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C), with 10 mismatch samples a corner where
-the row asks. "Worst" is the figure nearest its limit and "where" the corner that gave it.
+The whole sensor's figures are from the schematic: every analog block as transistors, with the core
+(gatsen_sense and gatsen_opamp) as its schematic, because the benches do not yet converge on the extracted
+core (`signoff/pending`, core-layout). They come from `.ci/run` on a clean clone of commit 9fafc6c
+(2026-12-25), at tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C). That run lost
+tt mismatch sample 9 of the trim bench, so the mismatch row comes from `signoff sim signoff/gatsen.toml trim
+--samples 10` on a clean clone of commit 6a89a54, whose trim bench seeds every node; the other benches of the
+two commits are the same. "Worst" is the figure nearest its limit.
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| error after the two-point trim, tt | at most 2.5 C | 1.09 C | tt | met |
-| error after the two-point trim, every corner | at most 2.5 C | 1.25 C | fast_hot | met |
-| error after the trim with mismatch (30 samples) | at most 2.5 C | 1.29 C | tt sample 10 | met |
-| sensitivity after the trim | 9.8 to 10.2 mV/C | 9.96 mV/C | fast_hot | met |
-| output noise 1 Hz to 10 kHz (estimate from .noise) | at most 0.3 mV rms | 0.122 mV rms | slow_cold, 125 C | met |
-| change of OUT from 3.0 to 3.6 V | at most 2 mV | 0.27 mV | slow_cold | met |
-| phase margin of the output loop, 20 pF | at least 55 deg | 76.0 deg | fast_hot | met |
-| phase margin of the sensing cell's loop | at least 55 deg | 76.5 deg | fast_hot | met |
-| supply current, test mode off | at most 100 uA | 43.4 uA | tt | met |
-| reference current 200 us after a 10 us ramp | 0.95 to 1.05 of its operating value | 1.00 | all | met |
-| VP 200 us after a 10 us ramp | 0.95 to 1.05 of its operating value | 1.00 | all | met |
-| largest npn13G2 VCE, static | at most 1.2 V | 0.77 V | slow_cold | met |
-| largest npn13G2 VCE, during start-up | at most 1.2 V | 0.89 V | slow_cold | met |
-| stretch: error after the trim | at most 1.5 C | 1.29 C | tt sample 10 | met |
-| stretch: supply rejection at 100 kHz | at least 30 dB | 11.8 dB | slow_cold | missed |
-| model against transistors, controller bench, reset test, flow | | not built | | open in `signoff/pending` |
+| row | limit | worst | where | view | status |
+|---|---|---|---|---|---|
+| error after the two-point trim, tt | at most 2.5 C | 1.23 C | tt | schematic | met |
+| error after the two-point trim, every corner | at most 2.5 C | 1.23 C | tt | schematic | met |
+| error after the trim with mismatch (10 samples a corner) | at most 2.5 C | 1.33 C | tt sample 1 | schematic | tt met; other corners below |
+| sensitivity after the trim | 9.8 to 10.2 mV/C | 9.97 mV/C | tt | schematic | met |
+| output noise 1 Hz to 10 kHz (estimate from .noise) | at most 0.3 mV rms | 0.126 mV rms | slow_cold, 125 C | schematic | met |
+| change of OUT from 3.0 to 3.6 V | at most 2 mV | 0.30 mV | fast_hot | schematic | met |
+| phase margin of the output loop, 20 pF | at least 55 deg | 76.2 deg | fast_hot | schematic | met |
+| phase margin of the sensing cell's loop | at least 55 deg | 82.5 deg | fast_hot | schematic | met |
+| supply current, test mode off | at most 100 uA | 43.4 uA | tt | schematic | met |
+| reference current 200 us after a 10 us ramp | 0.95 to 1.05 of its operating value | 1.00 | all | schematic | met |
+| VP 200 us after a 10 us ramp | 0.95 to 1.05 of its operating value | 1.00 | all | schematic | met |
+| largest npn13G2 VCE, static | at most 1.2 V | 0.77 V | slow_cold | schematic | met |
+| largest npn13G2 VCE, during start-up | at most 1.2 V | 0.89 V | slow_cold | schematic | met |
+| stretch: supply rejection at 100 kHz | at least 30 dB | 29.0 dB | slow_cold, 125 C | schematic | missed |
+| model against transistors, controller bench, reset test, flow | | not built | | | open in `signoff/pending` |
+
+In the trim check of commit 6a89a54 every tt die trimmed within the limit (1.00 to 1.33 C, sample 9 at
+1.12 C). Its slow_cold and fast_hot dice had not finished when this table was written, so their figures are
+not given here. In the CI run of commit 9fafc6c, tt sample 9 gave no value and the row was not measured.
 
 `doc/plots/line.png` shows OUT and its error against temperature at tt, code 0/0 and after the trim, on the
 schematic. `make line` made it at commit 3be7b63: the trim chose codes 1/1, and the largest trimmed error is
@@ -178,12 +184,12 @@ and loop benches again after the fixes that the first run called for. The start-
 because CI failed with it (`doc/failures.rst`, Benches).
 
 Every bench starts from a running state that it makes itself. It ramps both supplies from 0 V in 10 us
-through their source resistances (from a first time step of 1 ns, except in the trim bench), then loads its circuit again with the state reached as nodesets on VP
-and the ends of the reference resistor (`benches/running.spi`, and the same steps in `benches/trim.py`).
-Its figures come from its own DC, AC, noise or transient analyses after that. Before a figure is printed,
-every operating point is held to windows (`gatsen/measure.py`) that refuse a circuit at zero current
-and hold the mismatch population. The spread bench (`benches/spread.sp`) sets a nodeset on every node of
-its smaller circuit, because with three nodesets about one die in seven failed its first operating point.
+through their source resistances, then loads its circuit again with the state reached as nodesets on VP and
+the ends of the reference resistor (`benches/running.spi`). Its figures come from its own DC, AC, noise or
+transient analyses after that. Before a figure is printed, every operating point is held to windows
+(`gatsen/measure.py`) that refuse a circuit at zero current and hold the mismatch population. The trim bench
+(`benches/trim.py`) and the spread bench (`benches/spread.sp`) set a nodeset on every node of the ramp's end,
+because with the three nodesets some mismatch dice failed their first operating point.
 
 ## Where things are
 
