@@ -122,7 +122,7 @@ benches simulate the schematic. The drawn core alone is simulated from its extra
        at zero current.
      - Serious
      - Every bench ramps both supplies from 0 V and starts from the state it reaches
-       (``benches/running.spi`` and the same steps in ``benches/trim.py``).
+       (``benches/running.spi``, and in ``benches/trim.py`` with a nodeset on every node).
      - ``make crossings``: every bench at the ten crossings (``doc/crossings.rst``), then the start-up and loop
        benches again after their fixes (``doc/crossings_rerun.rst``, ``doc/crossings_loop.rst``)
    * - DR18

@@ -234,8 +234,9 @@ Ramp failing its first time point at the crossings
    self-heating of the reference's Q1, so neither loop row was measured there. A larger iteration limit
    (itl4 = 100) did not help. From a first step of 1 ns in place of 100 ns the ramp at sf, 3.0 V and -40 C ran
    through, so the ramp in ``benches/running.spi`` now starts that way. The trim bench's ramp took the same
-   step at first, and in CI at commit ea94fe8 its tt mismatch sample 9 then failed the transient operating
-   point of its first sweep, so the trim bench, which met its rows at every crossing, keeps its default step. The
+   step at first. CI at commit ea94fe8 then lost its tt mismatch sample 9, and the trim bench went back to its
+   default step, but CI at 9fafc6c lost the same sample with the default step, so the step was not the cause
+   (see the trim bench's lost sample above). The
    largest step first went down to 10 ns with it, which doubled the ramp's points. In the second crossing run,
    with seven runs at once, the kernel then killed two loop benches for memory (3.7 and 4.3 GB). The largest
    step is 0.8 us again, as before, and the ramp's vectors are dropped before the deck is loaded again. The

@@ -68,6 +68,7 @@ two commits are the same. "Worst" is the figure nearest its limit.
 | VP 200 us after a 10 us ramp | 0.95 to 1.05 of its operating value | 1.00 | all | schematic | met |
 | largest npn13G2 VCE, static | at most 1.2 V | 0.77 V | slow_cold | schematic | met |
 | largest npn13G2 VCE, during start-up | at most 1.2 V | 0.89 V | slow_cold | schematic | met |
+| stretch: error after the trim | at most 1.5 C | 1.33 C | tt sample 1 (trim check) | schematic | not measured in CI |
 | stretch: supply rejection at 100 kHz | at least 30 dB | 29.0 dB | slow_cold, 125 C | schematic | missed |
 | model against transistors, controller bench, reset test, flow | | not built | | | open in `signoff/pending` |
 
